@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all build netlist pytest signoff test tt modulator plots clean
+.PHONY: all build netlist pytest signoff test tt tolerance crossings plots clean
 
 all: build
 
@@ -34,14 +34,22 @@ test: build pytest signoff
 
 # the main job at the typical corner: the whole modulator on transistors
 tt:
-	signoff sim signoff/kaoda.toml modulator_mean400 --corner tt --at stimulus=plus,minus,test
+	signoff sim signoff/kaoda.toml mean400 --corner tt --at stimulus=plus,minus,test
 
-# the whole-modulator transients at every corner, about an hour on 8 cores
-modulator:
-	signoff sim signoff/kaoda.toml modulator_mean400 --corner tt,ss_1v08_m40,ff_1v32_125 --at stimulus=plus,minus,test \
-		--out build/signoff/modulator_mean400
-	signoff sim signoff/kaoda.toml modulator_sine modulator_supply --corner tt \
-		--out build/signoff/modulator_tt
+# once: the whole-modulator rows at tt again at the configuration's own
+# reltol, with half the breakpoint spacing and a smaller step
+tolerance:
+	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
+		--at stimulus=plus,minus,test --out build/signoff/tight_mean400
+	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt --out build/signoff/tight
+
+# once: each block's shortest bench at the crossings beyond the sign-off corners
+crossings:
+	signoff sim benches/crossings.toml int1_gain int1_loop int2_loop comp clkgen \
+		--corner ss_1v08_125,ff_1v08_125,ff_1v32_m40,tt_passives_bcs,tt_passives_wcs --out build/signoff/crossings
+	signoff sim benches/crossings.toml bias_startup \
+		--corner ss_1v08_125,ff_1v08_125,ff_1v32_m40,tt_passives_bcs,tt_passives_wcs --at ramp=1u,1m \
+		--out build/signoff/crossings_bias
 
 clean:
 	rm -rf build

@@ -32,8 +32,10 @@ def columns(path, count):
 
 
 def waveform(out):
-    time, (y, ready, u1p, u1n, u2p, u2n, vcmi, vdd, p1, p2) = columns(
-        newest("kaoda.sim*/spec/waveform/tt/waveform.txt"), 10)
+    table = np.loadtxt(newest("kaoda.sim*/spec/waveform/tt/waveform.txt"), ndmin=2)
+    if table.shape[1] != 11:
+        sys.exit(f"waveform.txt: {table.shape[1]} columns, expected 11")
+    time, y, u2p, u2n, ready, u1p, u1n, vcmi, vdd, p1, p2 = table.T
     cycles = time / PERIOD
     figure, axes = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True)
     axes[0].plot(cycles, vdd, label="vdd")

@@ -1,35 +1,92 @@
-"""Whole-modulator command benches, run by signoff: python3 -m kaoda.bench mean400|sine|supply."""
+"""Whole-modulator command benches, run by signoff: python3 -m kaoda.bench mean400|sine|supply|waveform."""
 
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import time as clock
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from kaoda import measure
 
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = measure.PERIOD * 1e9
-LAUNCH_NS = 490.28
-SETTLE_CYCLES = 32
 FULL_SCALE = 0.6
 
-# half-scale test pattern, mean +1/2
-TEST_PATTERN = (1, 1, 1, 0)
+# bench clock, as the logic drives it
+P1_DELAY_NS = 2.0
+P2_DELAY_NS = 490.28
+EDGE_NS = 2.0
+FLAT_NS = 474.28
+RAMP_NS = 2000.0
 
+SETTLE_CYCLES = 16
+SUPPLY_CYCLES = (29, 61)
+WAVEFORM_CYCLES = 30
+SINE_HZ = 4e3
+SINE_CYCLES = 256
 STIMULI = {"plus": 0.15, "minus": -0.15}
 
-# Output steps of the attempts. A run that stalls with "timestep too small"
-# is run again from the start with another step, which moves every time point
-# (doc/notes/modulator.rst).
-ATTEMPT_STEPS_NS = (5.0, 4.3, 3.7, 3.1)
+# half-scale test pattern, mean +1/2, launched on the rise of p2 as the logic does
+TEST_PATTERN = (1, 1, 1, 0)
 
-# supply current window, cycles 29 to 61
-SUPPLY_CYCLES = (29, 61)
+# Segments are cut after p1d has fallen and before p2 rises. Each one
+# starts from the node voltages at the end of the one before, so a stall
+# costs one segment, not the run.
+CUT_NS = 488.0
+SEGMENT_CYCLES = 40
+
+
+@dataclass(frozen=True)
+class Tolerance:
+    """Step control of the long transients.
+
+    Breakpoints every `spacing` ns across each window (ns into the cycle)
+    hold the step to tens of ps from the fall of p2 until y has settled, and
+    across the rise of p2, where the comparator resets. A larger step there
+    decides the latch by numerics (doc/notes/modulator.rst). Each attempt
+    at a segment takes another output step and shifts the breakpoints, so
+    that a stalled segment is run again on other time points.
+    """
+
+    options: str
+    steps_ns: tuple
+    shifts_ns: tuple
+    spacing_ns: float
+    windows: tuple = ((967.0, 969.4), (490.8, 492.8))
+
+    def attempts(self):
+        return list(zip(self.steps_ns, self.shifts_ns))
+
+
+# The configuration's reltol of 1e-4 costs about twice the CPU of 1e-3.
+# tight is the configuration's own tolerance with half the breakpoint
+# spacing and a smaller step, run once to show that the figures hold.
+TOLERANCES = {
+    "normal": Tolerance("reltol=1e-3 chgtol=1e-13 vntol=5e-5 abstol=1e-11",
+                        (50.0, 43.0, 37.0, 31.0), (0.0, 0.025, 0.05, 0.075), 0.1),
+    "tight": Tolerance("", (20.0, 17.0, 14.0, 11.0), (0.0, 0.0125, 0.025, 0.0375), 0.05),
+}
+
+# decision check
+DECISION_MARGIN_V = 5e-3
+U2_BEFORE_FALL_NS = 0.5
+HOLD_AFTER_FALL_NS = 30.0
+CHECK_FROM_CYCLE = 8
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class Stalled(BenchError):
     pass
 
 
@@ -51,66 +108,151 @@ def header_lines(path):
     return kept
 
 
-def tdata_source(bits, supply):
+def p2_fall_ns():
+    return P2_DELAY_NS + EDGE_NS + FLAT_NS
+
+
+@dataclass
+class Run:
+    kind: str
+    stimulus: str
+    cycles: int
+    supply: float
+    supply_digital: float
+    tolerance: Tolerance
+
+    def stop_ns(self):
+        return self.cycles * PERIOD_NS
+
+    def segments(self):
+        """(start, end) of each segment in ns; the first one holds the power-up and the settling cycles."""
+        cuts = [0.0]
+        cycle = min(SETTLE_CYCLES, self.cycles)
+        while cycle * PERIOD_NS + CUT_NS < self.stop_ns() - PERIOD_NS / 2:
+            cuts.append(cycle * PERIOD_NS + CUT_NS)
+            cycle += SEGMENT_CYCLES
+        cuts.append(self.stop_ns())
+        return list(zip(cuts[:-1], cuts[1:]))
+
+
+def pulse(name, node, delay_ns, start_ns, level):
+    """A clock phase of the bench, seen from a segment that starts at start_ns."""
+    shifted = (delay_ns - start_ns) % PERIOD_NS
+    return [f"v{name} {node}_source 0 pulse(0 {level:g} {shifted:.4f}n {EDGE_NS}n {EDGE_NS}n {FLAT_NS}n {PERIOD_NS}n)",
+            f"r{name} {node}_source {node} 50"]
+
+
+def ramp(name, node, start_ns, level, resistance):
+    if start_ns == 0:
+        source = f"pwl(0 0 {RAMP_NS}n {level:g})"
+    elif start_ns >= RAMP_NS:
+        source = f"{level:g}"
+    else:
+        raise BenchError("a segment may not start inside the supply ramp")
+    if resistance is None:
+        return [f"v{name} {node} 0 {source}"]
+    return [f"v{name} {node}_source 0 {source}", f"r{name} {node}_source {node} {resistance}",
+            f"c{name} {node} 0 10n"]
+
+
+def fixture_sources(start_ns, supply, supply_digital):
+    """Supply, reference and vcm ramp up together over 2 us; the phases come from the logic supply."""
+    return [*ramp("supply", "vdd", start_ns, supply, None),
+            *ramp("refp", "refp", start_ns, supply / 2 + 0.3, 5),
+            *ramp("refn", "refn", start_ns, supply / 2 - 0.3, 5),
+            *ramp("vcm", "vcm", start_ns, supply / 2, 5),
+            *pulse("p1", "p1", P1_DELAY_NS, start_ns, supply_digital),
+            *pulse("p2", "p2", P2_DELAY_NS, start_ns, supply_digital)]
+
+
+def tdata_source(bits, level, start_ns=0.0, stop_ns=None):
     """PWL for tdata launched on each rising edge of p2, as the logic does."""
     points = [(0.0, bits[0])]
     for cycle in range(1, len(bits)):
         if bits[cycle] != bits[cycle - 1]:
-            start = (cycle - 1) * PERIOD_NS + LAUNCH_NS
-            points += [(start, bits[cycle - 1]), (start + 2.0, bits[cycle])]
-    text = " ".join(f"{time:.3f}n {level * supply:g}" for time, level in points)
+            edge = (cycle - 1) * PERIOD_NS + P2_DELAY_NS
+            points += [(edge, bits[cycle - 1]), (edge + 2.0, bits[cycle])]
+    if start_ns:
+        before = [point for point in points if point[0] <= start_ns]
+        points = [(0.0, before[-1][1])] + [(when - start_ns, bit) for when, bit in points if when > start_ns]
+    if stop_ns is not None:
+        points = [point for point in points if point[0] <= stop_ns + 10.0]
+    text = " ".join(f"{when:.3f}n {bit * level:g}" for when, bit in points)
     return f"vtdata tdata_source 0 pwl({text})\nrtdata tdata_source tdata 50"
 
 
-def stimulus_lines(kind, stimulus, cycles, supply):
-    if kind == "sine":
-        return ["vinp inp_source 0 sin({vdd/2} 0.15 2k)",
-                "vinn inn_source 0 sin({vdd/2} -0.15 2k)",
-                "rinp inp_source inp 1k", "rinn inn_source inn 1k",
-                "vtest test 0 0", "vtdata tdata 0 0"]
-    if stimulus in STIMULI:
-        half = STIMULI[stimulus] / 2
-        return [f"vinp inp_source 0 {{vdd/2+{half}}}", f"vinn inn_source 0 {{vdd/2-{half}}}",
-                "rinp inp_source inp 1k", "rinn inn_source inn 1k",
-                "vtest test 0 0", "vtdata tdata 0 0"]
-    if stimulus == "test":
-        bits = [TEST_PATTERN[cycle % len(TEST_PATTERN)] for cycle in range(cycles)]
-        return ["vinp inp_source 0 {vdd/2}", "vinn inn_source 0 {vdd/2}",
-                "rinp inp_source inp 1k", "rinn inn_source inn 1k",
-                "vtest test_source 0 {vddd}", "rtest test_source test 50",
-                tdata_source(bits, supply)]
-    raise BenchError(f"unknown stimulus {stimulus!r}")
+def stimulus_lines(run, start_ns, stop_ns):
+    inputs = ["rinp inp_source inp 1k", "rinn inn_source inn 1k"]
+    if run.stimulus == "sine":
+        # -6 dBFS: 0.3 V peak differential
+        phase = (360.0 * SINE_HZ * start_ns * 1e-9) % 360.0
+        return [f"vinp inp_source 0 sin({run.supply / 2:g} 0.15 {SINE_HZ:g} 0 0 {phase:.6f})",
+                f"vinn inn_source 0 sin({run.supply / 2:g} -0.15 {SINE_HZ:g} 0 0 {phase:.6f})",
+                *inputs, "vtest test 0 0", "vtdata tdata 0 0"]
+    if run.stimulus in STIMULI:
+        half = STIMULI[run.stimulus] / 2
+        return [f"vinp inp_source 0 {run.supply / 2 + half:g}", f"vinn inn_source 0 {run.supply / 2 - half:g}",
+                *inputs, "vtest test 0 0", "vtdata tdata 0 0"]
+    if run.stimulus == "test":
+        bits = [TEST_PATTERN[cycle % len(TEST_PATTERN)] for cycle in range(run.cycles)]
+        return [f"vinp inp_source 0 {run.supply / 2:g}", f"vinn inn_source 0 {run.supply / 2:g}", *inputs,
+                f"vtest test_source 0 {run.supply_digital:g}", "rtest test_source test 50",
+                tdata_source(bits, run.supply_digital, start_ns, stop_ns)]
+    raise BenchError(f"unknown stimulus {run.stimulus!r}")
 
 
-def ideal_mean(kind, stimulus):
-    if stimulus == "test":
-        return sum(2 * bit - 1 for bit in TEST_PATTERN) / len(TEST_PATTERN)
-    return STIMULI[stimulus] / FULL_SCALE
+def breakpoints(tolerance, start_ns, stop_ns, shift_ns):
+    """A PWL source whose corners force time points across every decision and reset in the segment."""
+    times = []
+    first_cycle = int(start_ns // PERIOD_NS)
+    last_cycle = int(stop_ns // PERIOD_NS)
+    for cycle in range(first_cycle, last_cycle + 1):
+        for first, last in tolerance.windows:
+            count = int(round((last - first) / tolerance.spacing_ns))
+            times += [cycle * PERIOD_NS + first + shift_ns + index * tolerance.spacing_ns - start_ns
+                      for index in range(count + 1)]
+    times = sorted(when for when in times if 0 < when < stop_ns - start_ns)
+    if not times:
+        return []
+    text = " ".join(f"{when:.4f}n {(index % 2) * 1e-3:g}" for index, when in enumerate(times))
+    return [f"vbreak breakpoints 0 pwl(0 0 {text})", "rbreak breakpoints 0 1meg"]
 
 
-def write_deck(folder, kind, stimulus, cycles, supply, step_ns):
-    stop_ns = cycles * PERIOD_NS
-    if kind == "supply":
-        start, end = (cycle * PERIOD_NS for cycle in SUPPLY_CYCLES)
-        analysis = ["save i(vsupply) ready", f"tran {step_ns}n {stop_ns:.3f}n uic",
-                    f"meas tran iavg avg i(vsupply) from={start:.4f}n to={end:.4f}n",
-                    "let idd = -iavg*1e6", "echo \"kaoda supply $&idd\"",
-                    "wrdata ready.txt v(ready)"]
-    else:
-        analysis = ["save y ready", f"tran {step_ns}n {stop_ns:.3f}n uic",
-                    "wrdata bits.txt v(y) v(ready)"]
-    lines = [f"* kaoda {kind} {stimulus} on transistors", *header_lines(environment("SIGNOFF_HEADER")),
+def check_vectors(run):
+    vectors = ["v(y)", "v(xdut.u2p)", "v(xdut.u2n)", "v(ready)"]
+    if run.kind == "supply":
+        vectors.append("i(vsupply)")
+    if run.kind == "waveform":
+        vectors += ["v(xdut.u1p)", "v(xdut.u1n)", "v(xdut.vcmi)", "v(vdd)", "v(p1)", "v(p2)"]
+    return vectors
+
+
+def write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial):
+    step_ns, shift_ns = attempt
+    length_ns = stop_ns - start_ns
+    vectors = check_vectors(run)
+    saved = sorted(set(nodes) | {vector for vector in vectors if vector.startswith("v(")})
+    control = [f"save {' '.join(saved)} {' '.join(vector for vector in vectors if vector.startswith('i('))}",
+               f"tran {step_ns:g}n {length_ns:.4f}n{' uic' if initial is None else ''}",
+               f"wrdata check.txt {' '.join(vectors)}",
+               "let last = length(time) - 1",
+               f"print {' '.join(f'{node}[last]' for node in nodes)} > final.txt",
+               "quit"]
+    # noinit keeps the initial solution of every later segment out of its log
+    options = f".option noinit {run.tolerance.options}"
+    lines = [f"* kaoda {run.kind} {run.stimulus}, segment {index} from {start_ns:.2f} ns",
+             *header_lines(environment("SIGNOFF_HEADER")),
              f".include {environment('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'benches' / 'mod_fixture.inc'}",
-             *stimulus_lines(kind, stimulus, cycles, supply),
-             ".control", *analysis, "quit", ".endc", ".end"]
-    deck = folder / f"{kind}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+             options,
+             *fixture_sources(start_ns, run.supply, run.supply_digital),
+             *stimulus_lines(run, start_ns, stop_ns),
+             *breakpoints(run.tolerance, start_ns, stop_ns, shift_ns),
+             *[f".ic {node}={value:.10g}" for node, value in (initial or {}).items()],
+             ".control", *control, ".endc", ".end"]
+    deck = folder / f"segment{index}.sp"
+    deck.write_text("\n".join(line for line in lines if line) + "\n")
     return deck
-
-
-class Stalled(BenchError):
-    pass
 
 
 def simulate(deck):
@@ -119,86 +261,178 @@ def simulate(deck):
                           stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted|cannot open", line, re.I)]
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted|cannot open|singular matrix", line, re.I)]
     if done.returncode != 0 or bad:
         kind = Stalled if any("timestep too small" in line.lower() for line in bad) else BenchError
-        raise kind(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(bad[:3])}")
+        raise kind(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
     return text
 
 
-def simulate_with_retries(folder, kind, stimulus, cycles, supply):
-    """Run the deck, again with another step after a stall; every other failure ends the bench."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    stalls = []
-    for attempt, step_ns in enumerate(ATTEMPT_STEPS_NS, 1):
-        deck = write_deck(folder, kind, stimulus, cycles, supply, step_ns)
-        try:
-            text = simulate(deck)
-        except Stalled as stall:
-            stalls.append(str(stall))
-            deck.rename(folder / f"{kind}.attempt{attempt}.sp")
-            deck.with_suffix(".log").rename(folder / f"{kind}.attempt{attempt}.log")
-            continue
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        return seconds, text, attempt
-    raise BenchError(f"every attempt stalled: {' | '.join(stalls)}")
-
-
-def counted_bits(folder, counted, supply):
-    time, (y, ready) = measure.read_wrdata(folder / "bits.txt", 2)
-    start = SETTLE_CYCLES * measure.PERIOD
-    if measure.sample_bits(time, ready, [start], supply)[0] != 1:
-        raise BenchError("ready is low when counting starts")
-    return measure.sample_bits(time, y, measure.strobe_times(SETTLE_CYCLES, counted), supply)
-
-
-def supply_current(folder, text, supply):
-    match = re.search(r"^kaoda supply\s+(\S+)\s*$", text, re.M)
+def node_names(folder, run):
+    """Every node voltage of the circuit that .ic can name, from a run of one time point."""
+    deck = folder / "nodes.sp"
+    lines = [f"* kaoda {run.kind} node list", *header_lines(environment("SIGNOFF_HEADER")),
+             f".include {environment('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'benches' / 'mod_fixture.inc'}",
+             *fixture_sources(0.0, run.supply, run.supply_digital),
+             *stimulus_lines(run, 0.0, PERIOD_NS),
+             ".control", "set filetype=ascii", "tran 0.1n 0.2n uic", "write nodes.raw", "quit", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    simulate(deck)
+    text = (folder / "nodes.raw").read_text(errors="replace")
+    match = re.search(r"^Variables:\n(.*?)^Values:", text, re.M | re.S)
     if not match:
-        raise BenchError("ngspice printed no supply current")
-    time, (ready,) = measure.read_wrdata(folder / "ready.txt", 1)
-    if measure.sample_bits(time, ready, [SUPPLY_CYCLES[0] * measure.PERIOD], supply)[0] != 1:
+        raise BenchError("the node list run wrote no variables")
+    nodes = [fields[1] for fields in (line.split() for line in match[1].splitlines())
+             if len(fields) == 3 and fields[2] == "voltage" and "#" not in fields[1]]
+    if "v(y)" not in nodes or "v(xdut.u2p)" not in nodes:
+        raise BenchError("the node list lacks y or u2")
+    return nodes
+
+
+def final_values(folder, supply):
+    values = {}
+    for line in (folder / "final.txt").read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(v\(\S+\))\[last\]\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"unparsed line in final.txt: {line!r}")
+        value = float(match[2])
+        if not math.isfinite(value) or not -0.5 < value < supply + 0.5:
+            raise BenchError(f"{match[1]} ends the segment at {value}, outside the rails")
+        values[match[1]] = value
+    return values
+
+
+@dataclass
+class Record:
+    time: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+    stalls: list = field(default_factory=list)
+    cpu_s: float = 0.0
+    points: int = 0
+
+    def append(self, path, start_ns, count):
+        time, columns = measure.read_wrdata(path, count)
+        keep = slice(1, None) if self.time else slice(None)
+        self.time.append(time[keep] + start_ns * 1e-9)
+        self.columns.append(np.column_stack(columns)[keep])
+        self.points += len(time) - 1
+
+    def arrays(self):
+        return np.concatenate(self.time), np.concatenate(self.columns).T
+
+
+def simulate_segments(folder, run):
+    """Run every segment in turn; a segment that stalls is run again with the next step."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    nodes = node_names(folder, run)
+    record = Record()
+    initial = None
+    for index, (start_ns, stop_ns) in enumerate(run.segments()):
+        for number, attempt in enumerate(run.tolerance.attempts(), 1):
+            deck = write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial)
+            try:
+                simulate(deck)
+                break
+            except Stalled as stall:
+                record.stalls.append(f"segment {index}, attempt {number}: {stall}")
+                for suffix in (".sp", ".log"):
+                    if deck.with_suffix(suffix).exists():
+                        deck.with_suffix(suffix).rename(folder / f"segment{index}.attempt{number}{suffix}")
+        else:
+            raise BenchError(f"segment {index} stalled at every step: {' | '.join(record.stalls[-2:])}")
+        record.append(folder / "check.txt", start_ns, len(check_vectors(run)))
+        (folder / "check.txt").rename(folder / f"check{index}.txt")
+        initial = final_values(folder, run.supply)
+    record.cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return record
+
+
+def decisions(time, y, u2, run):
+    """Each checked decision of the comparator, from CHECK_FROM_CYCLE to the last whole cycle."""
+    last = run.cycles - 2
+    cycles = np.arange(CHECK_FROM_CYCLE, last + 1)
+    fall = (cycles * PERIOD_NS + p2_fall_ns()) * 1e-9
+    return measure.checked_decisions(time, y, u2, fall, U2_BEFORE_FALL_NS * 1e-9, HOLD_AFTER_FALL_NS * 1e-9,
+                                     measure.PERIOD, run.supply, DECISION_MARGIN_V), cycles
+
+
+def supply_current(time, current, ready, supply):
+    start, end = (cycle * measure.PERIOD for cycle in SUPPLY_CYCLES)
+    if measure.sample_bits(time, ready, [start], supply)[0] != 1:
         raise BenchError("ready is low when the current window starts")
-    value = float(match[1])
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    value = -trapezoid(np.interp(grid, time, current), grid) / (end - start) * 1e6
     if not 0 < value < 1e4:
         raise BenchError(f"supply current of {value} uA is not a plausible reading")
-    return value
+    return float(value)
 
 
-def run(kind):
-    folder = Path(environment("SIGNOFF_DIR"))
+def ideal_mean(stimulus):
+    if stimulus == "test":
+        return sum(2 * bit - 1 for bit in TEST_PATTERN) / len(TEST_PATTERN)
+    return STIMULI[stimulus] / FULL_SCALE
+
+
+def configure(kind):
+    tolerance = TOLERANCES.get(os.environ.get("KAODA_TOLERANCE", "normal"))
+    if tolerance is None:
+        raise BenchError(f"unknown KAODA_TOLERANCE {os.environ['KAODA_TOLERANCE']!r}")
     supply = float(environment("SIGNOFF_VDD"))
+    supply_digital = float(os.environ.get("SIGNOFF_VDDD", supply))
     if kind == "mean400":
-        stimulus, counted = environment("SIGNOFF_STIMULUS"), 400
+        stimulus, cycles = environment("SIGNOFF_STIMULUS"), SETTLE_CYCLES + 400 + 1
     elif kind == "sine":
-        stimulus, counted = "sine", 1024
+        stimulus, cycles = "sine", SETTLE_CYCLES + SINE_CYCLES + 1
     elif kind == "supply":
-        stimulus, counted = "plus", 0
+        stimulus, cycles = "plus", SUPPLY_CYCLES[1] + 1
+    elif kind == "waveform":
+        stimulus, cycles = "plus", WAVEFORM_CYCLES
     else:
         raise BenchError(f"unknown bench {kind!r}")
-    cycles = SUPPLY_CYCLES[1] + 1 if kind == "supply" else SETTLE_CYCLES + counted + 1
-    seconds, text, attempt = simulate_with_retries(folder, kind, stimulus, cycles, supply)
-    figures = {"cpu_s": seconds, "attempts": attempt}
+    return Run(kind, stimulus, cycles, supply, supply_digital, tolerance)
+
+
+def run_bench(kind):
+    folder = Path(environment("SIGNOFF_DIR"))
+    run = configure(kind)
+    started = clock.time()
+    record = simulate_segments(folder, run)
+    time, columns = record.arrays()
+    y, u2p, u2n, ready = columns[:4]
+    (bits, checked), cycles = decisions(time, y, u2p - u2n, run)
+    figures = {"decisions_checked": checked, "wrong_decisions": 0, "stalls": len(record.stalls),
+               "segments": len(run.segments()), "cpu_s": record.cpu_s,
+               "cpu_s_per_cycle": record.cpu_s / run.cycles, "points_per_cycle": record.points / run.cycles,
+               "wall_s": clock.time() - started}
     if kind == "supply":
-        figures |= {"idd_ua": supply_current(folder, text, supply)}
-    elif kind == "mean400":
-        bits = counted_bits(folder, counted, supply)
-        mean = measure.bitstream_mean(bits)
-        figures |= {"mean": mean, "error_pct": 100 * abs(mean - ideal_mean(kind, stimulus))}
+        figures["idd_ua"] = supply_current(time, columns[4], ready, run.supply)
+    elif kind in ("mean400", "sine"):
+        if measure.sample_bits(time, ready, [SETTLE_CYCLES * measure.PERIOD], run.supply)[0] != 1:
+            raise BenchError("ready is low when counting starts")
+        counted = bits[(cycles >= SETTLE_CYCLES) & (cycles < run.cycles - 1)]
+        if kind == "mean400":
+            mean = measure.bitstream_mean(counted)
+            figures |= {"mean": mean, "error_pct": 100 * abs(mean - ideal_mean(run.stimulus))}
+        else:
+            amplitude, _ = measure.sine_fit(counted, SINE_HZ * measure.PERIOD)
+            figures |= {"amplitude": amplitude, "amplitude_error_pct": 100 * abs(amplitude - 0.5)}
     else:
-        bits = counted_bits(folder, counted, supply)
-        amplitude, _ = measure.sine_fit(bits, 2e3 * measure.PERIOD)
-        figures |= {"amplitude": amplitude, "amplitude_error_pct": 100 * abs(amplitude - 0.5)}
+        np.savetxt(folder / "waveform.txt", np.column_stack([time, *columns]), fmt="%.10e",
+                   header="time " + " ".join(check_vectors(run)))
+    for stall in record.stalls:
+        print("stall: " + stall.replace("=", " is "))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: python3 -m kaoda.bench mean400|sine|supply", file=sys.stderr)
+        print("usage: python3 -m kaoda.bench mean400|sine|supply|waveform", file=sys.stderr)
         return 2
     try:
-        run(arguments[0])
+        run_bench(arguments[0])
     except (BenchError, measure.MeasureError, OSError) as error:
         # an '=' would read as a figure
         print("failed: " + str(error).replace("=", " is "))

@@ -1,13 +1,16 @@
 import re
 
+import numpy as np
 import pytest
 
 from kaoda import bench, measure
 
+PERIOD_NS = measure.PERIOD * 1e9
+
 
 def pwl_points(text):
-    body = re.search(r"pwl\((.*)\)", text)[1].split()
-    return [(float(time[:-1]), float(level)) for time, level in zip(body[::2], body[1::2])]
+    body = re.search(r"pwl\((.*?)\)", text)[1].split()
+    return [(float(time.rstrip("n")), float(level)) for time, level in zip(body[::2], body[1::2])]
 
 
 def level_at(points, time):
@@ -19,16 +22,108 @@ def level_at(points, time):
     return previous[1]
 
 
+def pulse_level(line, time):
+    """Level of an ngspice pulse source at a time in ns, from its text."""
+    fields = re.search(r"pulse\((.*)\)", line)[1].split()
+    low, high = float(fields[0]), float(fields[1])
+    delay, rise, fall, width, period = (float(field[:-1]) for field in fields[2:])
+    if time < delay:
+        return low
+    phase = (time - delay) % period
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase < rise + width:
+        return high
+    if phase < rise + width + fall:
+        return high - (high - low) * (phase - rise - width) / fall
+    return low
+
+
+def make_run(kind="mean400", stimulus="plus", cycles=bench.SETTLE_CYCLES + 401):
+    return bench.Run(kind, stimulus, cycles, 1.2, 1.2, bench.TOLERANCES["normal"])
+
+
 def test_tdata_is_stable_and_right_in_every_p1():
     bits = [1, 1, 1, 0, 0, 1, 0, 1, 1, 0]
     points = pwl_points(bench.tdata_source(bits, 1.2))
-    period = measure.PERIOD * 1e9
     for cycle, bit in enumerate(bits):
         for offset in (2.0, 240.0, 482.0):
-            assert level_at(points, cycle * period + offset) == pytest.approx(bit * 1.2)
+            assert level_at(points, cycle * PERIOD_NS + offset) == pytest.approx(bit * 1.2)
     # every edge is launched with p2 high, never in p1
     for time, _ in points[1:]:
-        assert 490.0 <= time % period <= 493.0
+        assert 490.0 <= time % PERIOD_NS <= 493.0
+
+
+def test_tdata_of_a_later_segment_matches_the_whole_run():
+    bits = [bench.TEST_PATTERN[cycle % 4] for cycle in range(60)]
+    whole = pwl_points(bench.tdata_source(bits, 1.2))
+    start = 17 * PERIOD_NS + bench.CUT_NS
+    segment = pwl_points(bench.tdata_source(bits, 1.2, start, 40 * PERIOD_NS))
+    for time in np.arange(0.0, 40 * PERIOD_NS, 37.0):
+        assert level_at(segment, time) == pytest.approx(level_at(whole, start + time))
+
+
+def test_shifted_clocks_match_the_whole_run():
+    start = 57 * PERIOD_NS + bench.CUT_NS
+    whole = bench.fixture_sources(0.0, 1.2, 1.2)
+    later = bench.fixture_sources(start, 1.2, 1.2)
+    for name in ("vp1", "vp2"):
+        first = next(line for line in whole if line.startswith(name + " "))
+        shifted = next(line for line in later if line.startswith(name + " "))
+        for time in np.arange(0.0, 3 * PERIOD_NS, 0.7):
+            assert pulse_level(shifted, time) == pytest.approx(pulse_level(first, start + time), abs=1e-6)
+    # the cut lies in the gap, with both phases low
+    assert pulse_level(first, start) == 0 and pulse_level(next(line for line in whole if line.startswith("vp2 ")), start) == 0
+
+
+def test_later_segments_see_the_settled_supply():
+    assert "pwl" in " ".join(bench.fixture_sources(0.0, 1.2, 1.2))
+    assert "pwl" not in " ".join(bench.fixture_sources(20 * PERIOD_NS, 1.2, 1.2))
+    with pytest.raises(bench.BenchError):
+        bench.fixture_sources(500.0, 1.2, 1.2)
+
+
+def test_segments_cover_the_run_and_cut_in_the_gap():
+    run = make_run()
+    segments = run.segments()
+    assert segments[0][0] == 0 and segments[-1][1] == pytest.approx(run.stop_ns())
+    for (_, end), (start, _) in zip(segments, segments[1:]):
+        assert end == start
+        assert start % PERIOD_NS == pytest.approx(bench.CUT_NS)
+    lengths = [end - start for start, end in segments[1:-1]]
+    assert all(length == pytest.approx(bench.SEGMENT_CYCLES * PERIOD_NS) for length in lengths)
+
+
+def test_breakpoints_lie_in_the_windows():
+    tolerance = bench.TOLERANCES["normal"]
+    start = 16 * PERIOD_NS + bench.CUT_NS
+    lines = bench.breakpoints(tolerance, start, start + 3 * PERIOD_NS, 0.05)
+    times = [time for time, _ in pwl_points(lines[0])[1:]]
+    assert times == sorted(times)
+    phases = [(time + start) % PERIOD_NS for time in times]
+    assert all(any(first + 0.05 - 1e-6 <= phase <= last + 0.05 + 1e-6 for first, last in tolerance.windows)
+               for phase in phases)
+    per_cycle = sum(round((last - first) / tolerance.spacing_ns) + 1 for first, last in tolerance.windows)
+    assert len(times) == 3 * per_cycle
+
+
+def test_ideal_means():
+    assert bench.ideal_mean("plus") == pytest.approx(0.25)
+    assert bench.ideal_mean("minus") == pytest.approx(-0.25)
+    assert bench.ideal_mean("test") == pytest.approx(0.5)
+
+
+def test_unknown_stimulus_fails():
+    with pytest.raises(bench.BenchError):
+        bench.stimulus_lines(make_run(stimulus="sideways"), 0.0, 1000.0)
+
+
+def test_sine_phase_follows_the_segment():
+    run = make_run("sine", "sine")
+    start = 21 * PERIOD_NS + bench.CUT_NS
+    line = bench.stimulus_lines(run, start, start + PERIOD_NS)[0]
+    phase = float(re.search(r"sin\((.*)\)", line)[1].split()[-1])
+    assert phase == pytest.approx((360 * bench.SINE_HZ * start * 1e-9) % 360)
 
 
 def test_header_keeps_numbers_and_drops_names(tmp_path):
@@ -37,98 +132,100 @@ def test_header_keeps_numbers_and_drops_names(tmp_path):
     assert bench.header_lines(header) == [".temp 27", ".param vdd=1.2", ".param ramp=1u"]
 
 
-def test_ideal_means():
-    assert bench.ideal_mean("mean400", "plus") == pytest.approx(0.25)
-    assert bench.ideal_mean("mean400", "minus") == pytest.approx(-0.25)
-    assert bench.ideal_mean("mean400", "test") == pytest.approx(0.5)
-
-
-def test_unknown_stimulus_fails():
-    with pytest.raises(bench.BenchError):
-        bench.stimulus_lines("mean400", "sideways", 10, 1.2)
-
-
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main(["mean400"]) == 1
     assert "=" not in capsys.readouterr().out
 
 
-def test_stalled_run_is_tried_again_with_another_step(monkeypatch, tmp_path):
-    steps = []
+def test_final_values_are_read(tmp_path):
+    (tmp_path / "final.txt").write_text("v(xdut.u1p)[last] = 6.01e-01\nv(y)[last] = 1.2e+00\n")
+    assert bench.final_values(tmp_path, 1.2) == {"v(xdut.u1p)": pytest.approx(0.601), "v(y)": pytest.approx(1.2)}
 
-    def fake_write(folder, kind, stimulus, cycles, supply, step_ns):
-        steps.append(step_ns)
-        deck = folder / f"{kind}.sp"
-        deck.write_text("* deck\n")
-        deck.with_suffix(".log").write_text("log\n")
-        return deck
 
-    outcomes = iter([bench.Stalled("timestep too small"), bench.Stalled("timestep too small"), "done"])
+@pytest.mark.parametrize("text", ["v(y)[last] = nan\n", "v(y)[last] = 3.5\n", "Error: no such vector\n"])
+def test_final_values_refuse_bad_states(tmp_path, text):
+    (tmp_path / "final.txt").write_text(text)
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.final_values(tmp_path, 1.2)
 
-    def fake_simulate(deck):
-        outcome = next(outcomes)
+
+class FakeNgspice:
+    """Stands in for ngspice: fails as told, else writes one segment's check and final files."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.decks = []
+
+    def __call__(self, deck):
+        self.decks.append(deck.read_text())
+        outcome = self.outcomes.pop(0) if self.outcomes else "done"
         if isinstance(outcome, Exception):
             raise outcome
-        return outcome
-
-    monkeypatch.setattr(bench, "write_deck", fake_write)
-    monkeypatch.setattr(bench, "simulate", fake_simulate)
-    _, text, attempt = bench.simulate_with_retries(tmp_path, "mean400", "plus", 10, 1.2)
-    assert (text, attempt) == ("done", 3)
-    assert len(set(steps)) == 3
-
-
-def test_every_attempt_stalled_fails(monkeypatch, tmp_path):
-    def fake_write(folder, kind, stimulus, cycles, supply, step_ns):
-        deck = folder / f"{kind}.sp"
-        deck.write_text("* deck\n")
-        deck.with_suffix(".log").write_text("log\n")
-        return deck
-
-    def fake_simulate(deck):
-        raise bench.Stalled("timestep too small")
-
-    monkeypatch.setattr(bench, "write_deck", fake_write)
-    monkeypatch.setattr(bench, "simulate", fake_simulate)
-    with pytest.raises(bench.BenchError, match="every attempt stalled"):
-        bench.simulate_with_retries(tmp_path, "mean400", "plus", 10, 1.2)
+        length = float(re.search(r"^tran \S+ (\S+)n", self.decks[-1], re.M)[1])
+        times = np.linspace(0, length * 1e-9, 5)
+        rows = [[time, 1.2, time, 0.6, time, 0.6, time, 1.2] for time in times]
+        np.savetxt(deck.parent / "check.txt", rows)
+        (deck.parent / "final.txt").write_text("v(y)[last] = 1.2\nv(xdut.u2p)[last] = 0.6\n")
+        return "ok"
 
 
-def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    calls = []
+@pytest.fixture
+def segment_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    monkeypatch.setattr(bench, "node_names", lambda folder, run: ["v(y)", "v(xdut.u2p)"])
+    return make_run(cycles=bench.SETTLE_CYCLES + 90)
 
-    def fake_write(folder, kind, stimulus, cycles, supply, step_ns):
-        return folder / "deck.sp"
 
-    def fake_simulate(deck):
-        calls.append(deck)
-        raise bench.BenchError("Error: unknown subckt")
+def test_stalled_segment_is_run_again_on_other_time_points(monkeypatch, tmp_path, segment_run):
+    fake = FakeNgspice([bench.Stalled("timestep too small"), bench.Stalled("timestep too small")])
+    monkeypatch.setattr(bench, "simulate", fake)
+    record = bench.simulate_segments(tmp_path, segment_run)
+    assert len(record.stalls) == 2
+    steps = [re.search(r"^tran (\S+)", deck, re.M)[1] for deck in fake.decks[:3]]
+    first_breakpoints = [pwl_points(re.search(r"^vbreak .*$", deck, re.M)[0])[1][0] for deck in fake.decks[:3]]
+    assert len(set(steps)) == 3 and len(set(first_breakpoints)) == 3
+    # the first segment starts from zero, every later one from the last one's end
+    assert " uic" in fake.decks[0] and ".ic v(y)=1.2" not in fake.decks[0]
+    assert all(".ic v(y)=1.2" in deck and " uic" not in deck for deck in fake.decks[3:])
+    assert len(fake.decks) == len(segment_run.segments()) + 2
+    time, _ = record.arrays()
+    assert np.all(np.diff(time) > 0) and time[-1] == pytest.approx(segment_run.stop_ns() * 1e-9)
 
-    monkeypatch.setattr(bench, "write_deck", fake_write)
-    monkeypatch.setattr(bench, "simulate", fake_simulate)
+
+def test_every_attempt_stalled_fails(monkeypatch, tmp_path, segment_run):
+    monkeypatch.setattr(bench, "simulate", FakeNgspice([bench.Stalled("timestep too small")] * 10))
+    with pytest.raises(bench.BenchError, match="stalled at every step"):
+        bench.simulate_segments(tmp_path, segment_run)
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path, segment_run):
+    fake = FakeNgspice([bench.BenchError("Error: unknown subckt")])
+    monkeypatch.setattr(bench, "simulate", fake)
     with pytest.raises(bench.BenchError, match="unknown subckt"):
-        bench.simulate_with_retries(tmp_path, "mean400", "plus", 10, 1.2)
-    assert len(calls) == 1
+        bench.simulate_segments(tmp_path, segment_run)
+    assert len(fake.decks) == 1
 
 
-def ready_file(folder, level):
-    (folder / "ready.txt").write_text(f"0 {level}\n1e-4 {level}\n")
+def supply_record(current, ready_level=1.2):
+    time = np.linspace(0, 70 * measure.PERIOD, 7001)
+    return time, np.full_like(time, current), np.full_like(time, ready_level)
 
 
-def test_supply_current_is_read(tmp_path):
-    ready_file(tmp_path, 1.2)
-    assert bench.supply_current(tmp_path, "noise\nkaoda supply 173.5\n", 1.2) == pytest.approx(173.5)
+def test_supply_current_is_averaged():
+    time, current, ready = supply_record(-173.5e-6)
+    current[::2] = -2 * 173.5e-6
+    current[1::2] = 0.0
+    assert bench.supply_current(time, current, ready, 1.2) == pytest.approx(173.5, rel=2e-3)
 
 
-@pytest.mark.parametrize("text", ["", "kaoda supply nan\n", "kaoda supply -3\n"])
-def test_supply_current_refuses_bad_output(tmp_path, text):
-    ready_file(tmp_path, 1.2)
-    with pytest.raises((bench.BenchError, ValueError)):
-        bench.supply_current(tmp_path, text, 1.2)
-
-
-def test_supply_current_needs_ready(tmp_path):
-    ready_file(tmp_path, 0.0)
+def test_supply_current_refuses_implausible_values():
     with pytest.raises(bench.BenchError):
-        bench.supply_current(tmp_path, "kaoda supply 173.5\n", 1.2)
+        bench.supply_current(*supply_record(+5e-6), 1.2)
+
+
+def test_supply_current_needs_ready():
+    with pytest.raises(bench.BenchError):
+        bench.supply_current(*supply_record(-173.5e-6, 0.0), 1.2)

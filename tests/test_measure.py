@@ -16,6 +16,19 @@ def first_order(signal):
     return np.array(bits)
 
 
+def second_order(signal):
+    """Bitstream of the ideal half-gain second-order loop, y[n] = sgn(u2[n])."""
+    u1 = u2 = 0.0
+    bits = []
+    for value in signal:
+        bit = 1 if u2 >= 0 else 0
+        bits.append(bit)
+        feedback = 2 * bit - 1
+        u2 += (u1 - feedback) / 2
+        u1 += (value - feedback) / 2
+    return np.array(bits)
+
+
 def test_mean_of_half_scale_pattern():
     assert measure.bitstream_mean([1, 1, 1, 0] * 100) == pytest.approx(0.5)
 
@@ -50,6 +63,16 @@ def test_sine_fit_sees_inverted_tone():
     _, upright = measure.sine_fit(first_order(tone), step)
     _, inverted = measure.sine_fit(first_order(-tone), step)
     assert abs(abs(upright - inverted) - math.pi) < 0.05
+
+
+@pytest.mark.parametrize("amplitude", [0.5, 0.25])
+def test_sine_fit_of_one_short_period(amplitude):
+    # one period of 4 kHz at 1.024 MHz, as the sine bench counts it
+    count, step = 256, 1 / 256
+    for phase in (0.0, 1.0, 2.5):
+        tone = amplitude * np.sin(2 * math.pi * step * np.arange(count + 16) + phase)
+        fitted, _ = measure.sine_fit(second_order(tone)[16:], step)
+        assert fitted == pytest.approx(amplitude, abs=0.002)
 
 
 def test_sine_fit_refuses_broken_record():
@@ -111,3 +134,61 @@ def test_wrdata_refuses_garbled_file(tmp_path, text):
 def test_wrdata_refuses_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", 2)
+
+
+def decision_record(u2_levels, decided=None, supply=1.2, flip_in=None):
+    """u2 held through each cycle, and y set 2 ns after each fall of p2, as the comparator does."""
+    period, fall = measure.PERIOD, 966.56e-9
+    decided = [1 if level > 0 else 0 for level in u2_levels] if decided is None else decided
+    time, y, u2 = [0.0], [0.0], [u2_levels[0]]
+    for cycle, (level, bit) in enumerate(zip(u2_levels, decided)):
+        edge = cycle * period + fall
+        time += [edge - 1e-9, edge + 2e-9, edge + 3e-9]
+        y += [y[-1], y[-1], bit * supply]
+        u2 += [level, level, u2_levels[min(cycle + 1, len(u2_levels) - 1)]]
+        if flip_in == cycle:
+            time += [edge + 300e-9, edge + 301e-9, edge + 302e-9]
+            y += [bit * supply, (1 - bit) * supply, bit * supply]
+            u2 += [u2[-1]] * 3
+    time.append(len(u2_levels) * period + fall + 10e-9)
+    y.append(y[-1])
+    u2.append(u2[-1])
+    falls = fall + period * np.arange(len(u2_levels) - 1)
+    return np.array(time), np.array(y), np.array(u2), falls
+
+
+def check(record, supply=1.2):
+    time, y, u2, falls = record
+    return measure.checked_decisions(time, y, u2, falls, 0.5e-9, 30e-9, measure.PERIOD, supply, 5e-3)
+
+
+def test_decisions_follow_u2():
+    levels = [0.2, -0.1, 0.003, -0.05, 0.3, -0.002, 0.1]
+    bits, checked = check(decision_record(levels))
+    assert list(bits) == [1, 0, 1, 0, 1, 0]
+    # the two decisions within 5 mV of zero are not checked against u2
+    assert checked == 4
+
+
+def test_decision_against_u2_fails():
+    levels = [0.2, -0.1, 0.05, -0.05, 0.3]
+    with pytest.raises(measure.MeasureError, match="against u2"):
+        check(decision_record(levels, decided=[1, 0, 0, 0, 1]))
+
+
+def test_decision_against_small_u2_passes():
+    levels = [0.2, 0.004, -0.1]
+    bits, checked = check(decision_record(levels, decided=[1, 0, 0]))
+    assert list(bits) == [1, 0] and checked == 1
+
+
+def test_y_that_does_not_hold_fails():
+    levels = [0.2, -0.1, 0.05, -0.05, 0.3]
+    with pytest.raises(measure.MeasureError, match="hold"):
+        check(decision_record(levels, flip_in=2))
+
+
+def test_decisions_need_the_whole_record():
+    time, y, u2, falls = decision_record([0.2, -0.1, 0.05])
+    with pytest.raises(measure.MeasureError):
+        check((time[:5], y[:5], u2[:5], falls))

@@ -1,72 +1,83 @@
 Whole-modulator notes
 =====================
 
-The whole-modulator benches (mean400, sine and supply) run ``kaoda_mod`` with
-every block on transistors, about 330 MOSFETs and 250 unit capacitors. They
-share the bench fixture ``benches/mod_fixture.inc``, which ramps the supply,
-the reference and vcm from zero over 2 us, feeds the phases from the logic
-supply through 50 ohm and loads y with 10 fF. mean400 and sine are command
-benches in ``kaoda/bench.py``. Each writes its own deck from the corner's
-header and the cells, strobes y in the middle of p2 of every counted cycle
-(730 ns into the cycle, after the comparator has decided and well before the
-next p2 falls) and checks that ready is high before counting starts.
+The whole-modulator benches (mean400, sine, supply and waveform) run
+``kaoda_mod`` with every block on transistors, about 330 MOSFETs and 250 unit
+capacitors. They are command benches in ``kaoda/bench.py``, which writes the
+decks from the corner's header and the cells. ``benches/mod_fixture.inc``
+holds the macro and the load on y, and the script adds the supply, reference
+and vcm (ramped from zero over 2 us, decoupled through 5 ohm and 10 nF), the
+two phases from the logic supply through 50 ohm with 2 ns edges and 10 ns
+gaps, the input through 1 kOhm and, for the test case, test and tdata as the
+logic drives them (tdata launched 2 ns after each rise of p2).
+
+How a run goes
+--------------
+
+A run is cut into segments. The first one starts from zero (``tran uic``)
+with the supply ramp and covers the 16 settling cycles, and each later one
+covers 40 cycles. The cut lies 488 ns into a cycle, after p1d has fallen and
+before p2 rises. A segment ends by printing every node voltage of the circuit
+(about 290, the device-internal nodes aside), and the next segment starts
+from them as ``.ic`` lines without ``uic``, so ngspice's initial solution
+holds them and the model-internal nodes follow. The clock, reference and
+stimulus sources are shifted to the segment's start. A segment that stalls
+with "timestep too small" is run again with another output step and with its
+breakpoints shifted by 25 ps, up to four attempts, so a stall costs one
+segment and not the run. Any other ngspice error, a fourth stall, or a node
+that ends a segment as NaN or outside the rails fails the bench.
+
+Every decision of the comparator from cycle 8 on is checked. y must hold one
+level from 30 ns after p2 falls until p2 falls again, and where u2 is more than
+5 mV from zero 0.5 ns before p2 falls, y must be its sign. One decision
+against u2 or one y that does not hold fails the bench. The counted bits are
+those checked decisions, so a bitstream never reaches a figure without its
+check. Every whole-modulator bench prints decisions_checked, stalls, segments,
+cpu_s, cpu_s_per_cycle and points_per_cycle beside its row's figure.
 
 Design failures
 ---------------
 
-**No operating point.** The first mean400 runs stopped in the operating
-point with "timestep too small" at the bias core. The switched modulator has
-no well-defined DC state in either phase, and the beta multiplier has two.
-The benches now start from zero (tran uic) with the supply, the reference and
-vcm ramping together over 2 us, which is also how the chip powers up. The
-bias is running after about 1 us and the integrators' common mode settles
-within ten cycles, so 32 cycles are left before counting.
+**No operating point.** The first runs stopped in the operating point with
+"timestep too small" at the bias core. The switched modulator has no
+well-defined DC state, and the beta multiplier has two. The first segment
+starts from zero with the supply, the reference and vcm ramping together over
+2 us, which is also how the chip powers up.
 
-**Timestep too small at clock edges (still open).** Runs stop now and then
-with "timestep too small", almost always about 1 ns into the fall of p2 and
-once in the rise of p1. The first runs at tt, ss_1v08_m40 and ff_1v32_125
-met about one stall in every 1,000 us of simulated time, and the last full
-run at commit 0678b84 about one in every 150 us: at tt the +0.15 V case
-stalled at 31, 30, 329 and 7 us in its four attempts, and the sine at 146,
-81 and 113 us. At the stall the solver fails at any step down to 6e-21 s,
-with 200 iterations a point, with KLU or the default solver, at reltol 1e-3
-or 1e-4 and with Gear of order 1 or 2, so the equations themselves have no
-nearby solution there. Tighter tolerances make stalls rarer but do not end
-them: with only rshunt added to the configuration's own options (reltol 1e-4
-and the default chgtol, vntol and abstol, about 6 s of CPU a cycle), three
-runs at tt went some 150 us each before the -0.15 V run stalled at 116 us.
-The node
-that ngspice names is only the first failing node in its order: it named the
-bias core while kaoda_bias was the first instance of kaoda_mod, and a node of
-the clock generator once the bias was moved to the end. No node is outside
-the rails by more than 0.12 V at the stall. Replacing the bias resistors by
-ideal ones, writing the bias multiples as fingers, and two start-up circuits
-all left stalls in place, and a small change anywhere moves the trajectory of
-the loop, so a run that passes one stall point proves little. The cause is
-not found yet.
+**Decisions taken by the solver.** With the tolerances of the first cut,
+ngspice took steps of about 0.4 ns across the whole chain from the fall of p2
+to y (the p2 gate, the drivers, clkc, the StrongARM regeneration and the SR
+latch). The latch then resolved inside one step and its decision was
+numerical. At tt 2 of 27 decisions went against u2 of -27 and +21 mV, and at
+ff_1v32_125 3 of 56 against +50 to +135 mV. The same happened at the rise of
+p2, where the comparator resets: a 0.43 ns step carried the NAND latch from
+y = 0 to y = 1 while u2 was -289 mV. The fix is a PWL source whose corners put
+breakpoints every 100 ps from 967.0 to 969.4 ns into each cycle (p2 falls from
+966.56 to 968.56 ns) and from 490.8 to 492.8 ns (p2 rises from 490.28 ns).
+After each breakpoint ngspice restarts at a tenth of the spacing, so the step
+stays under about 50 ps while the latch regenerates. In a short run with the
+windows narrowed to 967.8 to 969.4 and 491.3 to 492.7 ns, 9 of 41 decisions
+at tt and 7 of 41 at ff_1v32_125 went against u2 (up to 410 mV): at tt, y
+fell in a 0.37 ns step that ended at 967.8 ns, before clkc had risen. The
+windows therefore start where p2 starts to turn the first gate and end after
+y has settled at ss_1v08_m40 (969.1 ns). With the full windows a 90-cycle run
+at each of the three corners passed the check (80, 77 and 80 decisions
+checked).
 
-The benches live with it. ``kaoda/bench.py`` runs a stalled whole-modulator
-transient again from the start with another output step (5, 4.3, 3.7 and
-3.1 ns, which sets the largest internal step), which moves every time point,
-and prints how many attempts it took. Any other ngspice error, or a fourth
-stall, fails the bench. Even so, that full run met stalls in ten of its
-eleven whole-modulator runs and used up all four attempts at tt and at
-ss_1v08_m40 for +0.15 V, so these
-benches are named modulator_mean400, modulator_sine and modulator_supply and
-no row of ``signoff run`` uses them: a verdict that passes or fails by chance
-would be worse than an open row. ``make tt`` and ``make modulator`` run them,
-and their rows stand on the pending list until the stall is understood. The fixture also keeps ``.option rshunt=1e11``
-(100 GOhm from every node to ground, under 10 pA of leakage), because the
-summing nodes, the bottom plates in the non-overlap gaps and the CMFB
-capacitors float between switches, and the looser vntol and abstol that the
-kit's maintainers suggest for large transients.
+**Stalls.** Runs stopped now and then with "timestep too small", about 1 ns
+into the fall of p2, at its rise and once in the supply ramp at ss. When
+Newton fails in such a step the device states are left NaN and every smaller
+step fails too. The most likely cause is that the PSP model has no voltage
+limiting, so one large step across a chain of gates sends an iterate far
+outside the rails. No tolerance, step or integration setting removed the
+stalls from 433-cycle runs, which is why the runs are segmented. Rerunning a
+segment with another step alone was not always enough: in one run a segment
+stalled at the same time point with steps of 50, 42.5 and 35 ns, because the
+breakpoints, not the step, set the time points there. Each attempt therefore
+shifts the breakpoints as well.
 
-**Run time.** At the configuration's reltol of 1e-4 one cycle cost about 7 s
-of CPU at tt, nearly all of it in the PSP model evaluations of 330 devices at
-some 700 time points a cycle, so a 400-cycle run would have taken 50 minutes.
-The long transients now run at reltol 1e-3 and chgtol 1e-13 after the
-header's options, which brings a cycle to about 2.2 s (100 us at tt, four
-runs at a time). Over the first cycles of the +0.15 V case, u1 moved by the same
-step every cycle in both runs, within 0.1 mV, and differed only by a constant
-1.2 mV left from the power-up ramp. The two bitstreams part after a few
-cycles, as any two runs of a chaotic loop do, with the same mean.
+**Run time.** At the configuration's reltol of 1e-4 a cycle costs about 6 s of
+CPU, so the long runs use reltol 1e-3, chgtol 1e-13, vntol 50 uV and abstol
+10 pA after the header's options, with an output step of 50 ns. A cycle then
+takes about 314 time points, 212 of them in the two breakpoint windows, at
+about 6.7 ms of CPU a point with four to six runs sharing the machine.
