@@ -32,10 +32,9 @@ built.
        (±0.6 V a side) in 8% of cycles, and the clipped gain word is 1.3% low.
      - serious
      - The same half-scale int1 state, which peaks at ±0.30 V.
-     - modulator_mean400 with stimulus test on transistors (``make tt``),
-       whose mean400 row stays pending until the ngspice stall is
-       understood; gain_peak_db of int1_gain; the trim rows once the model is
-       built
+     - mean400 with stimulus test on transistors at every corner in
+       ``signoff run``; gain_peak_db of int1_gain; the trim rows once the
+       model is built
    * - 3
      - The CMFB loop never passes the feedback-capacitor plate, so a probe
        there finds no common-mode crossing.
@@ -106,3 +105,35 @@ built.
        whenever ready falls.
      - bias_startup prints ready_us against the end of the ramp; the restart
        is pending with ``kaoda_digital``
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed against the same cases with runs at
+the three corners. Each finding has its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ngspice stepped across the comparator's regeneration in one 0.4 ns
+       step, so the decision was numerical: at tt 2 of 27 decisions went
+       against u2 of -27 and +21 mV, at ff_1v32_125 3 of 56 against +50 to
+       +135 mV. A Newton failure in such a step leaves NaN states and ends
+       the run in "timestep too small".
+     - serious
+     - Breakpoints every 100 ps across the fall and the rise of p2 at every
+       corner; runs in segments of 40 cycles, each starting from the node
+       voltages of the last, and a stalled segment run again on other time
+       points; every decision checked against u2 and y checked to hold
+       (doc/notes/modulator.rst).
+     - every whole-modulator bench (mean400, sine, supply, waveform) fails on
+       a decision against u2 of more than 5 mV and prints the decisions
+       checked and the stalls met; ``make tolerance`` reruns the rows at tt
+       with tighter tolerances

@@ -1,0 +1,170 @@
+"""int1's offset and input coefficient in normal and test mode, from one clocked transient: python3 -m kaoda.int1.
+
+int1 runs with int2 as its load, the bias and the clock generator, and the
+comparator left out, so that the bench sets y. In each of four blocks of
+cycles the input and the feedback cancel within a few percent (full-scale
+input with y held at the same sign, or tdata and y held together in the
+test mode), so u1 barely moves and its step per cycle is the block's charge
+error. The steps give the offset and the input coefficient of each mode.
+"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kaoda import measure
+from kaoda.bench import (PERIOD_NS, P2_DELAY_NS, BenchError, environment, fixture_sources, header_lines,
+                         simulate, Stalled, ROOT)
+
+FULL_SCALE = 0.6
+# Cr1/Cf1 times the reference: u1's step for y = ±1
+REFERENCE_STEP = 0.25 * FULL_SCALE
+SETTLE_CYCLES = 8
+BLOCK_CYCLES = 6
+SAMPLE_NS = 400.0
+STEPS_NS = (20.0, 17.0, 14.0, 11.0)
+
+# The configuration's reltol of 1e-4 costs about three times the CPU, and
+# `make tolerance` shows that the figures hold there too.
+OPTIONS = {"normal": ".option reltol=1e-3 chgtol=1e-13 vntol=5e-5 abstol=1e-11", "tight": ""}
+
+# (mode, input in units of full scale or tdata, y) of each block
+BLOCKS = (("normal", 1, 1), ("normal", -1, 0), ("test", 1, 1), ("test", 0, 0))
+
+
+def block_of(cycle):
+    return max(0, (cycle - SETTLE_CYCLES) // BLOCK_CYCLES)
+
+
+def cycles():
+    return SETTLE_CYCLES + BLOCK_CYCLES * len(BLOCKS) + 1
+
+
+def pwl(times_levels):
+    return "pwl(" + " ".join(f"{time:.3f}n {level:g}" for time, level in times_levels) + ")"
+
+
+def stepped(levels, lead_ns, edge_ns=2.0):
+    """PWL points that move to levels[n] lead_ns before cycle n starts."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            edge = cycle * PERIOD_NS - lead_ns
+            points += [(edge, levels[cycle - 1]), (edge + edge_ns, levels[cycle])]
+    return pwl(points)
+
+
+def stimulus_lines(supply, supply_digital):
+    count = cycles()
+    modes = [BLOCKS[min(block_of(cycle), len(BLOCKS) - 1)] for cycle in range(count)]
+    differential = [FULL_SCALE * value if mode == "normal" else 0.0 for mode, value, _ in modes]
+    test = [supply_digital * (mode == "test") for mode, _, _ in modes]
+    tdata = [supply_digital * value if mode == "test" else 0.0 for mode, value, _ in modes]
+    feedback = [supply_digital * bit for _, _, bit in modes]
+    # the input moves in p2, test and tdata on the rise of p2 as the logic
+    # launches them, and y just after p2 falls as the comparator does
+    logic_lead = PERIOD_NS - P2_DELAY_NS - 2.0
+    return [f"vinp inp_source 0 {stepped([supply / 2 + level / 2 for level in differential], 300.0)}",
+            f"vinn inn_source 0 {stepped([supply / 2 - level / 2 for level in differential], 300.0)}",
+            "rinp inp_source inp 1k", "rinn inn_source inn 1k",
+            f"vtest test_source 0 {stepped(test, logic_lead)}", "rtest test_source test 50",
+            f"vtdata tdata_source 0 {stepped(tdata, logic_lead)}", "rtdata tdata_source tdata 50",
+            f"vy y_source 0 {stepped(feedback, 6.0)}", "ry y_source y 50"]
+
+
+def options():
+    tolerance = os.environ.get("KAODA_TOLERANCE", "normal")
+    if tolerance not in OPTIONS:
+        raise BenchError(f"unknown KAODA_TOLERANCE {tolerance!r}")
+    return OPTIONS[tolerance]
+
+
+def write_deck(folder, supply, supply_digital, step_ns):
+    lines = ["* kaoda int1 offset and input coefficient", *header_lines(environment("SIGNOFF_HEADER")),
+             f".include {environment('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'benches' / 'int1_fixture.inc'}",
+             options(),
+             *fixture_sources(0.0, supply, supply_digital),
+             *stimulus_lines(supply, supply_digital),
+             ".control", "save u1p u1n",
+             f"tran {step_ns:g}n {cycles() * PERIOD_NS:.3f}n uic",
+             "wrdata u1.txt v(u1p) v(u1n)", "quit", ".endc", ".end"]
+    deck = folder / "int1.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def steps(time, u1):
+    """u1 in the hold phase of each cycle, and its step into the next."""
+    instants = (np.arange(cycles()) * PERIOD_NS + SAMPLE_NS) * 1e-9
+    if instants[-1] > time[-1]:
+        raise BenchError(f"the record ends at {time[-1]:.4g} s, before the last sample")
+    held = np.interp(instants, time, u1)
+    return held[:-1], np.diff(held)
+
+
+def coefficients(held, step):
+    """Each block's step at u1 = 0, with one leakage term for all blocks, then each mode's offset and gain."""
+    rows, targets = [], []
+    for cycle in range(SETTLE_CYCLES, len(step)):
+        block = block_of(cycle)
+        if block >= len(BLOCKS) or (cycle - SETTLE_CYCLES) % BLOCK_CYCLES == 0:
+            continue
+        row = np.zeros(len(BLOCKS) + 1)
+        row[block] = 1.0
+        row[-1] = held[cycle]
+        rows.append(row)
+        targets.append(step[cycle])
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    plus, minus, test_plus, test_minus, leak = solution
+    if max(abs(plus), abs(minus), abs(test_plus), abs(test_minus)) > 0.2 * REFERENCE_STEP:
+        raise BenchError(f"u1 steps of {plus:.4f}, {minus:.4f}, {test_plus:.4f} and {test_minus:.4f} V a cycle: "
+                         "input and feedback do not cancel")
+    figures = {}
+    for mode, (high, low) in (("normal", (plus, minus)), ("test", (test_plus, test_minus))):
+        offset_step = (high + low) / 2
+        gain = 1 + (high - low) / (2 * REFERENCE_STEP)
+        figures[f"offset_{mode}_mv"] = 1e3 * offset_step * FULL_SCALE / (REFERENCE_STEP * gain)
+        figures[f"gain_{mode}_error_pct"] = 100 * (gain - 1)
+    figures["offset_gap_mv"] = figures["offset_test_mv"] - figures["offset_normal_mv"]
+    figures["gain_gap_pct"] = figures["gain_test_error_pct"] - figures["gain_normal_error_pct"]
+    figures["leak_per_cycle"] = -leak
+    return figures
+
+
+def run_bench():
+    folder = Path(environment("SIGNOFF_DIR"))
+    supply = float(environment("SIGNOFF_VDD"))
+    supply_digital = float(os.environ.get("SIGNOFF_VDDD", supply))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    stalls = 0
+    for step_ns in STEPS_NS:
+        deck = write_deck(folder, supply, supply_digital, step_ns)
+        try:
+            simulate(deck)
+            break
+        except Stalled:
+            stalls += 1
+    else:
+        raise BenchError("int1 stalled at every step")
+    time, (u1p, u1n) = measure.read_wrdata(folder / "u1.txt", 2)
+    figures = coefficients(*steps(time, u1p - u1n))
+    figures |= {"stalls": stalls, "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        run_bench()
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print("failed: " + str(error).replace("=", " is "))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

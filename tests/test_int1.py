@@ -1,0 +1,67 @@
+import re
+
+import numpy as np
+import pytest
+
+from kaoda import int1
+from kaoda.bench import BenchError, PERIOD_NS
+
+
+def synthetic_steps(offset_normal=0.0, offset_test=0.0, gain_normal=1.0, gain_test=1.0, leak=0.001, start=0.02):
+    """u1 of an integrator with the given input-referred offsets (V) and input coefficients."""
+    count = int1.cycles()
+    held = np.zeros(count)
+    held[0] = start
+    for cycle in range(count - 1):
+        mode, value, bit = int1.BLOCKS[min(int1.block_of(cycle), len(int1.BLOCKS) - 1)]
+        feedback = int1.REFERENCE_STEP * (2 * bit - 1)
+        if mode == "normal":
+            charge = gain_normal * int1.REFERENCE_STEP * (value * int1.FULL_SCALE + offset_normal) / int1.FULL_SCALE
+        else:
+            charge = gain_test * int1.REFERENCE_STEP * ((2 * value - 1) * int1.FULL_SCALE + offset_test) / int1.FULL_SCALE
+        held[cycle + 1] = (1 - leak) * held[cycle] + charge - feedback
+    return held[:-1], np.diff(held)
+
+
+def test_known_offsets_and_gains_are_found():
+    figures = int1.coefficients(*synthetic_steps(1.5e-3, 1.2e-3, 0.999, 1.0004))
+    assert figures["offset_normal_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["offset_test_mv"] == pytest.approx(1.2, abs=0.01)
+    assert figures["offset_gap_mv"] == pytest.approx(-0.3, abs=0.01)
+    assert figures["gain_normal_error_pct"] == pytest.approx(-0.1, abs=0.002)
+    assert figures["gain_test_error_pct"] == pytest.approx(0.04, abs=0.002)
+    assert figures["leak_per_cycle"] == pytest.approx(0.001, rel=0.05)
+
+
+def test_signs_of_offsets_are_kept():
+    figures = int1.coefficients(*synthetic_steps(-2e-3, 0.5e-3))
+    assert figures["offset_normal_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["offset_test_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_input_that_does_not_cancel_fails():
+    # half the input, as with a single-ended drive
+    with pytest.raises(BenchError, match="do not cancel"):
+        int1.coefficients(*synthetic_steps(gain_normal=0.5))
+
+
+def pwl_level(text, time):
+    body = re.search(r"pwl\((.*)\)", text)[1].split()
+    points = [(float(when.rstrip("n")), float(level)) for when, level in zip(body[::2], body[1::2])]
+    times, levels = zip(*points)
+    return float(np.interp(time, times, levels))
+
+
+def test_stimulus_holds_each_block_through_p1():
+    lines = int1.stimulus_lines(1.2, 1.2)
+    source = {line.split()[0]: line for line in lines}
+    for cycle in range(int1.SETTLE_CYCLES, int1.cycles() - 1):
+        mode, value, bit = int1.BLOCKS[int1.block_of(cycle)]
+        for offset in (5.0, 240.0, 476.0):
+            time = cycle * PERIOD_NS + offset
+            differential = pwl_level(source["vinp"], time) - pwl_level(source["vinn"], time)
+            expected = value * int1.FULL_SCALE if mode == "normal" else 0.0
+            assert differential == pytest.approx(expected)
+            assert pwl_level(source["vtest"], time) == pytest.approx(1.2 * (mode == "test"))
+            assert pwl_level(source["vtdata"], time) == pytest.approx(1.2 * value if mode == "test" else 0.0)
+            assert pwl_level(source["vy"], time) == pytest.approx(1.2 * bit)
