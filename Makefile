@@ -43,13 +43,16 @@ tolerance:
 		--at stimulus=plus,minus,test --out build/signoff/tight_mean400
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt --out build/signoff/tight
 
-# once: each block's shortest bench at the crossings beyond the sign-off corners
+# once: each block's shortest bench at the crossings beyond the sign-off
+# corners, tabled in doc/crossings.rst
+CROSSINGS := ss_1v08_125,ff_1v08_125,ff_1v32_m40,tt_passives_bcs,tt_passives_wcs
 crossings:
-	signoff sim benches/crossings.toml int1_gain int1_loop int2_loop comp clkgen \
-		--corner ss_1v08_125,ff_1v08_125,ff_1v32_m40,tt_passives_bcs,tt_passives_wcs --out build/signoff/crossings
-	signoff sim benches/crossings.toml bias_startup \
-		--corner ss_1v08_125,ff_1v08_125,ff_1v32_m40,tt_passives_bcs,tt_passives_wcs --at ramp=1u,1m \
-		--out build/signoff/crossings_bias
+	mkdir -p build
+	signoff sim benches/crossings.toml int1_gain int1_loop int2_loop comp clkgen --corner $(CROSSINGS) \
+		--out build/signoff/crossings > build/crossings_blocks.log 2>&1; status=$$?; cat build/crossings_blocks.log; exit $$status
+	signoff sim benches/crossings.toml bias_startup --corner $(CROSSINGS) --at ramp=1u,1m \
+		--out build/signoff/crossings_bias > build/crossings_bias.log 2>&1; status=$$?; cat build/crossings_bias.log; exit $$status
+	$(PYTHON) doc/crossings.py build/crossings_blocks.log build/crossings_bias.log > doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -126,39 +126,58 @@ Verification
 ------------
 
 Every bench is a plain ngspice deck or a command bench listed in
-``signoff/kaoda.toml``. ``signoff run`` runs the block benches at tt,
-ss_1v08_m40 and ff_1v32_125 and holds their figures to the locked limits. The
-whole-modulator benches (modulator_supply, modulator_mean400 and
-modulator_sine) still stall now and then in ngspice, so no row uses them yet
-and ``make tt`` and ``make modulator`` run them (doc/notes/modulator.rst).
+``signoff/kaoda.toml``. ``signoff run`` runs the benches behind each row at
+tt, ss_1v08_m40 and ff_1v32_125, with 20 mismatch samples where a row asks for
+them, and holds their figures to the locked limits and the project's own
+rows.
 
-=============  ==========================================================  ==========================
-bench          what it does                                                figures
-=============  ==========================================================  ==========================
-int1_gain      p1 held, int2 as the load, floating nodes set by DC         dc_gain_db, gain_peak_db
-               servos, output swept to the test-mode peak (±0.30 V a side)
-int1_loop      p2 held, Tian's probe at the ota/out split in differential  phase_margin_deg,
-               and common mode, health checks on the operating point       cm_phase_margin_deg
-int2_loop      the same for int2                                           phase_margin_deg,
-                                                                           cm_phase_margin_deg
-bias_startup   supply ramps of 1 us and 1 ms, outputs into OTA-like loads  settle_us, ready_us
-modulator_     whole modulator converting +0.15 V, current averaged over   idd_ua, attempts
-supply         cycles 29 to 61
-modulator_     whole modulator, 400 counted cycles after 32 of settling,   error_pct, mean, cpu_s,
-mean400        for +0.15 V and -0.15 V through 1 kOhm and for the          attempts
-               half-scale test bitstream (1, 1, 1, 0 repeated)
-modulator_     whole modulator, -6 dBFS at 2 kHz through 1 kOhm, 1024      amplitude_error_pct,
-sine           counted cycles, amplitude of a sine fit to the bitstream    amplitude, cpu_s, attempts
-comp, clkgen   block checks with no row (resolve time, decode, gaps)       printed only
-waveform       the first 40 cycles at +0.15 V for the datasheet plot       printed only
-=============  ==========================================================  ==========================
+==================  ======================================================  ==========================
+bench               what it does                                            figures
+==================  ======================================================  ==========================
+int1_gain           p1 held, int2 as the load, floating nodes set by DC     dc_gain_db, gain_peak_db
+                    servos, output swept to the test-mode peak (±0.30 V a
+                    side)
+int1_loop           p2 held, Tian's probe at the ota/out split in           phase_margin_deg,
+                    differential and common mode, health checks on the      cm_phase_margin_deg
+                    operating point
+int2_loop           the same for int2                                       phase_margin_deg,
+                                                                            cm_phase_margin_deg
+bias_startup        supply ramps of 1 us and 1 ms, outputs into OTA-like    settle_us, ready_us
+                    loads
+int1_coefficients   int1 with int2, the bias and the clock generator,       offset_normal_mv,
+                    y from the bench, four blocks of six cycles in which    offset_test_mv,
+                    input and feedback cancel (full scale with y of the     offset_gap_mv,
+                    same sign, tdata with y in the test mode)               gain_gap_pct
+supply              whole modulator converting +0.15 V, current averaged    idd_ua
+                    over cycles 29 to 61
+mean400             whole modulator, 400 counted cycles after 16 of         error_pct, mean
+                    settling, for +0.15 V and -0.15 V through 1 kOhm and
+                    for the half-scale test bitstream (1, 1, 1, 0 repeated)
+sine                whole modulator, -6 dBFS at 4 kHz through 1 kOhm, one   amplitude_error_pct,
+                    period of 256 counted cycles, Hann-weighted sine fit    amplitude
+waveform            the first 30 cycles at +0.15 V for the datasheet plot   printed only
+comp, clkgen        block checks with no row (resolve time, decode, gaps)   printed only
+==================  ======================================================  ==========================
 
-The measurements behind the whole-modulator benches live in ``kaoda/measure.py``. y is
-strobed 730 ns into each counted cycle, in the middle of p2, after the
-comparator has decided and well before the next decision. error_pct is
-|mean - ideal| in percent of full scale, where the mean reads y as ±1 and the
-ideal is 0.25, -0.25 or 0.5. amplitude_error_pct compares the fitted amplitude
-with the applied 0.5 of full scale.
+The whole-modulator benches run in segments, check every comparator decision
+against u2 and print decisions_checked, stalls, segments, cpu_s,
+cpu_s_per_cycle and points_per_cycle (doc/notes/modulator.rst). Their
+measurements live in ``kaoda/measure.py``. error_pct is |mean - ideal| in
+percent of full scale, where the mean reads y as ±1 and the ideal is 0.25,
+-0.25 or 0.5. amplitude_error_pct compares the fitted amplitude with the
+applied 0.5 of full scale. The sine row was first written for 1024 cycles at
+2 kHz. One period at 4 kHz costs a quarter of the CPU, and the Hann weighting
+keeps the fit's own error on an ideal loop under 0.06% of full scale, where an
+unweighted fit over that record was up to 1.2% off (``test_measure.py``).
+
+int1_coefficients reads int1's held output once a cycle and fits each block's
+step with one leakage term. In normal mode the input is ±0.6 V with y held at
+the same sign, and in the test mode tdata and y are held together, so u1
+moves by well under a millivolt a cycle and its step is the block's charge
+error. The step's mean over the two signs is the offset and its difference
+is the input coefficient's error against the reference path. The trim
+measures the test mode and corrects normal mode, so the gaps between the
+modes are what calibration cannot remove.
 
 Results and run time
 --------------------
