@@ -5,50 +5,66 @@
 * wide device is split into fingers of 5 um.
 
 * input pair
-* 40 um2 each, weak inversion for gm/Id near 22 at 30 uA
-xm1 tail inp foldn vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xm2 tail inn foldp vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-* tail, 10 times the vbp diode xm14 (60 uA)
-xm3 tail vbp vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+* 80 um2 each, weak inversion for gm/Id near 23 at 33 uA
+xm1 tail inp foldn vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+xm2 tail inn foldp vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+* tail, 13 times the vbp diode xm14 (65 uA)
+xm3 tail vbp vdd vdd sg13_lv_pmos w=130u l=1u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u
 
 * folding sinks on the CM control
-* 270 um2 for offset; L = 3 um because the sink output resistance sets the gain
-xm4 foldp cmc vss vss sg13_lv_nmos w=90u l=3u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u
-xm5 foldn cmc vss vss sg13_lv_nmos w=90u l=3u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u
+* 27 fingers of the ibias diode's 5 um / 4.5 um, so cmc sits at vbn when they
+* carry half the tail plus a load (45 uA); L = 4.5 um because the sink
+* conductance sets the gain
+xm4 foldp cmc vss vss sg13_lv_nmos w=135u l=4.5u ng=27 as=26.4p ad=26.4p ps=150.6u pd=150.6u
+xm5 foldn cmc vss vss sg13_lv_nmos w=135u l=4.5u ng=27 as=26.4p ad=26.4p ps=150.6u pd=150.6u
 
 * output branch, 12 uA
-* NMOS cascodes, weak inversion for a low Vdsat, L for gm/gds
-xm6 otap vbnc foldp vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xm7 otan vbnc foldn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* PMOS loads, 2 times xm14
-xm8 loadp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xm9 loadn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* NMOS cascodes, weak inversion for a low Vdsat; L = 2 um, because a longer
+* gate loads the folding node and costs phase margin with p1 held
+xm6 otap vbnc foldp vss sg13_lv_nmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+xm7 otan vbnc foldn vss sg13_lv_nmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+* PMOS loads, 5 fingers of the vbp diode
+xm8 loadp vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xm9 loadn vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 * PMOS cascodes, weak inversion for a low Vdsat
-xm10 otap vbpc loadp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xm11 otan vbpc loadn vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm10 otap vbpc loadp vdd sg13_lv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xm11 otan vbpc loadn vdd sg13_lv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * bias from ibias
-* diode for ibias, 4 sink fingers at the sink density, so vbn is the sink gate bias
-xm12 ibias vbn vss vss sg13_lv_nmos w=20u l=3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* joins the bias pin to the vbn port (about 70 ohm, no DC current)
-xr1 ibias vbn vss rsil w=1u l=10u
-* two sink fingers, about 6 uA into the vbp diode
-xm13 vbp vbn vss vss sg13_lv_nmos w=10u l=3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* diode for ibias, 6 sink fingers, so vbn is the sink gate bias at the sink density
+xm12 vbn vbn vss vss sg13_lv_nmos w=30u l=4.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* Stacked diode at the cascode density. Its gate is the cascode gate of xm13,
+* which then sees the same vds as xm12, and it needs nothing from the rest
+* of the OTA, so the mirrors have no state without current.
+xm22 ibias ibias vbn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* three sink fingers, 5 uA into the vbp diode
+xm13 mirror vbn vss vss sg13_lv_nmos w=15u l=4.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* half of xm22 for half its current
+xm21 vbp ibias mirror vss sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * vbp diode, the unit of xm3 and xm8
 xm14 vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* cascode biases
-* Each is a single diode with a narrow W/L, so it stays saturated and tracks the
-* cascode threshold. They leave about 90 mV over Vdsat on the sinks and 45 mV
-* on the loads.
-* 6 uA into the vbnc diode, a copy of the vbp diode
+* NMOS cascode bias
+* A replica sink on vbn is fed 3/4 of its saturated current, so it sits at the
+* triode edge of the sinks at every corner. The diode above it is a cascode at
+* six times the cascode density and adds the margin, which leaves the folding
+* nodes 30 to 50 mV above the sinks' Vdsat.
+* 5 uA, a copy of the vbp diode
 xm15 vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* sets the folding nodes near 0.22 V
-xm16 vbnc vbnc vss vss sg13_lv_nmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* two sink fingers, about 6 uA out of the vbpc diode
-xm17 vbpc vbn vss vss sg13_lv_nmos w=10u l=3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* sets the load drains near vdd - 0.19 V
-xm18 vbpc vbpc vdd vdd sg13_lv_pmos w=1.4u l=1u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* one 3.5 um finger at the cascode L
+xm16 vbnc vbnc sink_edge vss sg13_lv_nmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* four sink fingers, 6.7 uA when saturated
+xm19 sink_edge vbn vss vss sg13_lv_nmos w=20u l=4.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* PMOS cascode bias
+* The same for the loads: a replica load fed about 3/4 of its saturated
+* current under a narrow cascode diode, for 20 to 40 mV over the loads' Vdsat.
+* three sink fingers, 5 uA
+xm17 vbpc vbn vss vss sg13_lv_nmos w=15u l=4.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* one 2 um finger at the cascode L
+xm18 vbpc vbpc load_edge vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* three load fingers, 7.5 uA when saturated
+xm20 load_edge vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
 * wiring
 cw_foldp foldp vss 5f
