@@ -134,12 +134,12 @@ if (abs(cmc_offset_2) > 0.01) | (abs(set_offset_2) > 0.01)
   set healthy = 0
 end
 
-* The diodes xm12, xm14, xm16, xm18 and xm22 are left out because vds = vgs
-* keeps them saturated, while PSP reports a weak-inversion vdsat of about
-* 5 kT/q above their vgs at 4 uA and 125 C. The replicas xm19 and xm20 sit at
-* the triode edge by design.
+* The diodes xm12, xm14, xm16, xm18 and xm22, and xm13, whose vds is held at
+* the vgs of xm12, are left out because PSP reports a weak-inversion vdsat of
+* about 5 kT/q above vgs at 4 uA and 125 C. The replicas xm19 and xm20 sit
+* at the triode edge by design.
 let worst_margin = 1
-foreach device xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xm3.nsg13_lv_pmos xm4.nsg13_lv_nmos xm5.nsg13_lv_nmos xm6.nsg13_lv_nmos xm7.nsg13_lv_nmos xm8.nsg13_lv_pmos xm9.nsg13_lv_pmos xm10.nsg13_lv_pmos xm11.nsg13_lv_pmos xm13.nsg13_lv_nmos xm15.nsg13_lv_pmos xm17.nsg13_lv_nmos xm21.nsg13_lv_nmos
+foreach device xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xm3.nsg13_lv_pmos xm4.nsg13_lv_nmos xm5.nsg13_lv_nmos xm6.nsg13_lv_nmos xm7.nsg13_lv_nmos xm8.nsg13_lv_pmos xm9.nsg13_lv_pmos xm10.nsg13_lv_pmos xm11.nsg13_lv_pmos xm15.nsg13_lv_pmos xm17.nsg13_lv_nmos xm21.nsg13_lv_nmos
   set name = "@n.xint1.xota.$device"
   let margin = {$name}[vds] - {$name}[vdss]
   if margin < worst_margin
