@@ -95,7 +95,8 @@ gcmc2 0 cmc2 fcmc2 0 10u
 + v(sum1p)=0.32 v(sum1n)=0.32 v(sum2p)=0.32 v(sum2n)=0.32 v(cmc1)=0.3 v(cmc2)=0.3
 
 .control
-save u1p u1n u2p u2n sum1p sum1n vcm cmc1 cmc2 xint1.vbn xint2.vbn
+save u1p u1n u2p u2n sum1p sum1n vcm cmc1 cmc2 xint1.vbn xint2.vbn vsupply#branch
+save xint1.xota.foldp xint1.xota.loadp vdd
 save xint1.cmtp xint1.cmtn xint1.cmbp xint1.cmbn xint2.cmtp xint2.cmtn xint2.cmbp xint2.cmbn
 op
 
@@ -151,6 +152,13 @@ foreach device xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xm3.nsg13_lv_pmos xm4.nsg13_l
   end
 end
 echo "smallest vds - vdsat in the OTA $&worst_margin V"
+
+* cascode headroom and supply current, for the notes
+let fold_margin = v(xint1.xota.foldp) - @n.xint1.xota.xm4.nsg13_lv_nmos[vdss]
+let load_margin = v(vdd) - v(xint1.xota.loadp) - @n.xint1.xota.xm8.nsg13_lv_pmos[vdss]
+let supply_ua = -vsupply#branch*1e6
+echo "folding node $&fold_margin V over the sinks' vdsat, load drain $&load_margin V over the loads' vdsat"
+echo "supply current of the bias block and both integrators $&supply_ua uA"
 
 * output swept from -0.64 V to 0.64 V differential in 20 mV steps
 dc vtarget -0.64 0.64 0.02
