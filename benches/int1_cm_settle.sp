@@ -29,7 +29,7 @@ vp2 p2_source 0 pulse(0 {vddd} 490.28n 2n 2n 474.28n 976.5625n)
 rp2 p2_source p2 50
 
 * normal mode, and y repeating 1, 0, 0, 1 so that u1 and u2 stay bounded
-* with the input at vcm; y moves 3 ns after p2 falls, as the comparator does
+* with the input at vcm. y moves 3 ns after p2 falls, as the comparator does.
 vtest test_source 0 0
 rtest test_source test 50
 vtdata tdata_source 0 0
