@@ -134,14 +134,18 @@ rows.
 ==================  ======================================================  ==========================
 bench               what it does                                            figures
 ==================  ======================================================  ==========================
-int1_gain           p1 held, int2 as the load, floating nodes set by DC     dc_gain_db, gain_peak_db
-                    servos, output swept to the test-mode peak (±0.30 V a
-                    side)
+int1_gain           p1 held, int2 as the load, floating nodes set by DC     dc_gain_db, gain_020_db,
+                    servos (cmc checked against vbn), output swept to the   gain_030_db
+                    test-mode peak (±0.30 V a side)
 int1_loop           p2 held, Tian's probe at the ota/out split in           phase_margin_deg,
-                    differential and common mode, health checks on the      cm_phase_margin_deg
-                    operating point
+                    differential and common mode, health checks on the      cm_phase_margin_deg,
+                    operating point; then p1 held for the hold phase        hold_phase_margin_deg
 int2_loop           the same for int2                                       phase_margin_deg,
-                                                                            cm_phase_margin_deg
+                                                                            cm_phase_margin_deg,
+                                                                            hold_phase_margin_deg
+int1_cm_settle      int1 with int2, the bias and the clock generator,       cm_error_mv
+                    clocked for 20 cycles from a supply ramp with its own
+                    SC CMFB and no servo
 bias_startup        supply ramps of 1 us and 1 ms, outputs into OTA-like    settle_us, ready_us
                     loads
 int1_coefficients   int1 with int2, the bias and the clock generator,       offset_normal_mv,

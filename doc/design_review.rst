@@ -33,7 +33,7 @@ built.
      - serious
      - The same half-scale int1 state, which peaks at ±0.30 V.
      - mean400 with stimulus test on transistors at every corner in
-       ``signoff run``; gain_peak_db of int1_gain; the trim rows once the
+       ``signoff run``; gain_030_db of int1_gain; the trim rows once the
        model is built
    * - 3
      - The CMFB loop never passes the feedback-capacitor plate, so a probe
