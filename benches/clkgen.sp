@@ -1,4 +1,4 @@
-kaoda clock generator delays, non-overlap, decode and supply current
+kaoda clock generator delays, edges, non-overlap, decode and supply current
 
 * supply and bench clocks
 vdd vdd 0 {vdd}
@@ -52,21 +52,113 @@ tran 1n 5859.375n
 
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply/2
+let low = 0.1*supply
+let high = 0.9*supply
+let period = 976.5625e-9
+let failures = 0
 
-* p1 and p2 delayed falling edges, second cycle
+* delayed falling edges, second cycle
+* A measure that finds no edge keeps the -1 set here, and the run fails below.
+let p1_fall = -1
+let p1t_fall = -1
+let p1d_fall = -1
+let p2_fall = -1
+let p2t_fall = -1
+let p2d_fall = -1
 meas tran p1_fall when v(p1)=$&half fall=2 > /dev/null
 meas tran p1t_fall when v(p1t)=$&half fall=2 > /dev/null
 meas tran p1d_fall when v(p1d)=$&half fall=2 > /dev/null
 meas tran p2_fall when v(p2)=$&half fall=2 > /dev/null
 meas tran p2t_fall when v(p2t)=$&half fall=2 > /dev/null
 meas tran p2d_fall when v(p2d)=$&half fall=2 > /dev/null
+if p1_fall < 0 | p1t_fall < 0 | p1d_fall < 0 | p2_fall < 0 | p2t_fall < 0 | p2d_fall < 0
+  echo "Error: a phase, top-plate or delayed edge is missing in the second cycle"
+  let failures = failures + 1
+end
 let p1_delay = (p1d_fall - p1_fall)/1n
 let p1_margin = (p1d_fall - p1t_fall)/1n
 let p2_delay = (p2d_fall - p2_fall)/1n
 let p2_margin = (p2d_fall - p2t_fall)/1n
-echo "p2 to p2d falling: $&p2_delay ns"
+let margin = p1_margin
+if p2_margin < margin
+  let margin = p2_margin
+end
 echo "p1t to p1d falling: $&p1_margin ns, p2t to p2d falling: $&p2_margin ns"
 echo "fall_delay_ns = $&p1_delay"
+echo "p2_fall_delay_ns = $&p2_delay"
+echo "margin_ns = $&margin"
+if p1_delay < 3 | p1_delay > 6 | p2_delay < 3 | p2_delay > 6
+  echo "Error: a delayed fall is outside 3 to 6 ns"
+  let failures = failures + 1
+end
+if margin <= 0
+  echo "Error: a bottom-plate phase falls before its top-plate phase"
+  let failures = failures + 1
+end
+
+* clkc must rise after p2t falls
+let clkc_rise = -1
+meas tran clkc_rise when v(clkc)=$&half rise=2 > /dev/null
+let clkc_lag = (clkc_rise - p2t_fall)/1n
+echo "p2t falling to clkc rising: $&clkc_lag ns"
+if clkc_rise < 0 | clkc_lag <= 0
+  echo "Error: clkc does not rise after p2t falls"
+  let failures = failures + 1
+end
+
+* edges and complement skew
+* Each pair is measured in a cycle where it is active, 10% to 90% for the
+* edges and at vdd/2 for the skew.
+compose edge_cycle values 1 1 1 1 1 2 3 2 1
+let edge = 0
+let skew = 0
+let n = 0
+foreach sig p1t p1d p2t p2d s1in s1tp s1tn dy dn
+  let cycle = edge_cycle[n]
+  let start = cycle*period
+  let true_rise = -1
+  let true_fall = -1
+  let comp_rise = -1
+  let comp_fall = -1
+  let rise_time = -1
+  let fall_time = -1
+  let comp_rise_time = -1
+  let comp_fall_time = -1
+  meas tran true_rise when v($sig)=$&half rise=1 td=$&start > /dev/null
+  meas tran true_fall when v($sig)=$&half fall=1 td=$&start > /dev/null
+  meas tran comp_fall when v({$sig}_b)=$&half fall=1 td=$&start > /dev/null
+  meas tran comp_rise when v({$sig}_b)=$&half rise=1 td=$&start > /dev/null
+  meas tran rise_time trig v($sig) val=$&low rise=1 td=$&start targ v($sig) val=$&high rise=1 td=$&start > /dev/null
+  meas tran fall_time trig v($sig) val=$&high fall=1 td=$&start targ v($sig) val=$&low fall=1 td=$&start > /dev/null
+  meas tran comp_rise_time trig v({$sig}_b) val=$&low rise=1 td=$&start targ v({$sig}_b) val=$&high rise=1 td=$&start > /dev/null
+  meas tran comp_fall_time trig v({$sig}_b) val=$&high fall=1 td=$&start targ v({$sig}_b) val=$&low fall=1 td=$&start > /dev/null
+  if true_rise < 0 | true_fall < 0 | comp_rise < 0 | comp_fall < 0 | rise_time < 0 | fall_time < 0 | comp_rise_time < 0 | comp_fall_time < 0
+    echo "Error: an edge of $sig or {$sig}_b is missing in cycle $&cycle"
+    let failures = failures + 1
+  end
+  foreach time rise_time fall_time comp_rise_time comp_fall_time
+    let next = $time/1n
+    if next > edge
+      let edge = next
+    end
+  end
+  let rise_ns = rise_time/1n
+  let fall_ns = fall_time/1n
+  let comp_rise_ns = comp_rise_time/1n
+  let comp_fall_ns = comp_fall_time/1n
+  let on_skew = (comp_fall - true_rise)/1n
+  let off_skew = (comp_rise - true_fall)/1n
+  echo "$sig rise and fall $&rise_ns, $&fall_ns ns, {$sig}_b $&comp_rise_ns, $&comp_fall_ns ns, complement lags by $&on_skew, $&off_skew ns"
+  if abs(true_rise - comp_fall)/1n > skew
+    let skew = abs(true_rise - comp_fall)/1n
+  end
+  if abs(true_fall - comp_rise)/1n > skew
+    let skew = abs(true_fall - comp_rise)/1n
+  end
+  let n = n + 1
+end
+echo "edge_ns = $&edge"
+echo "skew_ns = $&skew"
 
 * expected levels in the middle of p1, cycle by cycle
 compose test_level values 0 0 1 1 1 1
@@ -99,8 +191,8 @@ let p2_dn = none
 let errors = 0
 let k = 0
 while k < 6
-  let t_p1 = k*976.5625e-9 + 240e-9
-  let t_p2 = k*976.5625e-9 + 730e-9
+  let t_p1 = k*period + 240e-9
+  let t_p2 = k*period + 730e-9
   foreach sig p1t p1d p2t p2d s1in s1tp s1tn dy dn
     let want = p1_{$sig}[k]
     meas tran level find v($sig) at=$&t_p1 > /dev/null
@@ -138,6 +230,10 @@ while k < 6
   let k = k + 1
 end
 echo "decode_errors = $&errors"
+if errors > 0
+  echo "Error: $&errors controls at the wrong level"
+  let failures = failures + 1
+end
 
 * how far the most active control of each side is past mid-supply
 let p1_active = v(p1t) - half
@@ -160,20 +256,31 @@ foreach sig p2t p2d
 end
 
 * smallest gap over the six p1 to p2 and five p2 to p1 hand-overs
+* A hand-over without its edges leaves -1 and counts as an overlap.
 let gap = 1000
 let k = 1
 while k < 7
+  let p1_end = -1
+  let p2_start = -1
   meas tran p1_end when p1_active=0 fall=$&k > /dev/null
   meas tran p2_start when p2_active=0 rise=$&k > /dev/null
   let next = (p2_start - p1_end)/1n
+  if p1_end < 0 | p2_start < 0
+    let next = -1
+  end
   if next < gap
     let gap = next
   end
   if k < 6
     let k_next = k + 1
+    let p2_end = -1
+    let p1_start = -1
     meas tran p2_end when p2_active=0 fall=$&k > /dev/null
     meas tran p1_start when p1_active=0 rise=$&k_next > /dev/null
     let next = (p1_start - p2_end)/1n
+    if p2_end < 0 | p1_start < 0
+      let next = -1
+    end
     if next < gap
       let gap = next
     end
@@ -181,11 +288,16 @@ while k < 7
   let k = k + 1
 end
 echo "gap_ns = $&gap"
+if gap <= 0
+  echo "Error: p1 and p2 controls overlap, or a hand-over is missing"
+  let failures = failures + 1
+end
 
 * five whole periods after the first
 meas tran idd_avg avg i(vdd) from=976.5625n to=5859.375n > /dev/null
 let idd = -idd_avg/1u
 echo "idd_ua = $&idd"
+echo "checks failed: $&failures"
 .endc
 
 .end
