@@ -1,9 +1,12 @@
 kaoda clock generator delays, edges, non-overlap, decode and supply current
 
 * supply and bench clocks
+* gap is the time between one phase's falling edge and the other's rising
+* edge. `signoff sim ... --at gap=2n` squeezes it to exercise the interlock.
+.param gap=10n
 vdd vdd 0 {vdd}
-vp1 p1_source 0 PULSE(0 {vddd} 2n 2n 2n 474.28n 976.5625n)
-vp2 p2_source 0 PULSE(0 {vddd} 490.28n 2n 2n 474.28n 976.5625n)
+vp1 p1_source 0 PULSE(0 {vddd} 2n 2n 2n {484.28125n-gap} 976.5625n)
+vp2 p2_source 0 PULSE(0 {vddd} 490.28125n 2n 2n {484.28125n-gap} 976.5625n)
 rp1 p1_source p1 50
 rp2 p2_source p2 50
 
@@ -13,8 +16,8 @@ rp2 p2_source p2 50
 vtest test_source 0 PWL(0 0 1471.5625n 0 1473.5625n {vddd})
 vtdata tdata_source 0 PWL(0 0 495n 0 497n {vddd} 2448.125n {vddd} 2450.125n 0
 + 3424.6875n 0 3426.6875n {vddd} 4401.25n {vddd} 4403.25n 0)
-vy y_source 0 PWL(0 {vddd} 971.5625n {vddd} 973.5625n 0 1948.125n 0 1950.125n {vddd}
-+ 2924.6875n {vddd} 2926.6875n 0 4877.8125n 0 4879.8125n {vddd})
+vy y_source 0 PWL(0 {vddd} {981.5625n-gap} {vddd} {983.5625n-gap} 0 {1958.125n-gap} 0 {1960.125n-gap} {vddd}
++ {2934.6875n-gap} {vddd} {2936.6875n-gap} 0 {4887.8125n-gap} 0 {4889.8125n-gap} {vddd})
 rtest test_source test 50
 rtdata tdata_source tdata 50
 ry y_source y 50
@@ -108,14 +111,16 @@ end
 
 * edges and complement skew
 * Each pair is measured in a cycle where it is active, 10% to 90% for the
-* edges and at vdd/2 for the skew.
+* edges and at vdd/2 for the skew. The p2 side is looked for from 100 ns into
+* the cycle, because with a short gap p2 of the cycle before falls at its start.
 compose edge_cycle values 1 1 1 1 1 2 3 2 1
+compose edge_offset values 0 0 100e-9 100e-9 0 0 0 0 0
 let edge = 0
 let skew = 0
 let n = 0
 foreach sig p1t p1d p2t p2d s1in s1tp s1tn dy dn
   let cycle = edge_cycle[n]
-  let start = cycle*period
+  let start = cycle*period + edge_offset[n]
   let true_rise = -1
   let true_fall = -1
   let comp_rise = -1

@@ -21,12 +21,12 @@ xm_tdata_inv_n tdata_b tdata vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.1
 xm_tdata_inv_p tdata_b tdata vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 
 * p1 gated by p2d
-* p1 waits until p2d_b is high, which keeps the phases apart even if the
-* clock gap shrinks.
+* p1 waits for p2_late, a slow copy of p2d_b, so the phases stay apart even
+* if the clock gap shrinks.
 xm_p1_gate_n1 p1_on_b p1 p1_gate_s vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; series pair into the p1t driver
-xm_p1_gate_n2 p1_gate_s p2d_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; series pair into the p1t driver
+xm_p1_gate_n2 p1_gate_s p2_late vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; series pair into the p1t driver
 xm_p1_gate_p1 p1_on_b p1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; single pull-up starts the p1 delay
-xm_p1_gate_p2 p1_on_b p2d_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; single pull-up starts the p1 delay
+xm_p1_gate_p2 p1_on_b p2_late vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; single pull-up starts the p1 delay
 
 * p1t drivers
 xm_p1t_n p1t p1_on_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 150 fF edge well under 1 ns at ss
@@ -51,8 +51,14 @@ xm_p1_sense_p p1_sense p1_ramp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.6
 * p1d drivers
 xm_p1d_n p1d p1_sense vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 150 fF and three decode gates, falling edge first
 xm_p1d_p p1d p1_sense vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as wide as the NMOS to unload the sense node
-xm_p1d_b_n p1d_b p1d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 150 fF and two decode gates
+xm_p1d_b_n p1d_b p1d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 150 fF and two NOR gates
 xm_p1d_b_p p1d_b p1d vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS for equal edges
+
+* p1 interlock
+* p1_late rises well after p1d_b and after the last decoded control has turned
+* off, so p2 cannot start while any p1 control is still on.
+xm_p1_late_n p1_late p1d vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, its falling edge is not timed
+xm_p1_late_p p1_late p1d vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L, about 1 ns into the p2 gate
 
 * s1in decode
 * NOR of p1d_b and test gives s1in itself, so test needs no inverter.
@@ -63,23 +69,20 @@ xm_s1in_gate_p2 s1in_gate_s test vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2
 xm_s1in_b_n s1in_b s1in vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 100 fF edge well under 1 ns at ss
 xm_s1in_b_p s1in_b s1in vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; twice the NMOS for equal edges
 
-* s1tp decode
-xm_s1tp_gate_n1 s1tp_b p1d s1tp_gate_s1 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; p1d arrives last and sits next to the output
-xm_s1tp_gate_n2 s1tp_gate_s1 test s1tp_gate_s2 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
-xm_s1tp_gate_n3 s1tp_gate_s2 tdata vss vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
+* s1tp and s1tn decode
+* Both NAND3 share the p1d and test devices at the foot of their stacks.
+xm_s1t_gate_n1 s1t_gate_s2 p1d vss vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
+xm_s1t_gate_n2 s1t_gate_s1 test s1t_gate_s2 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
+xm_s1tp_gate_n s1tp_b tdata s1t_gate_s1 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
+xm_s1tn_gate_n s1tn_b tdata_b s1t_gate_s1 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
 xm_s1tp_gate_p1 s1tp_b p1d vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 100 fF rise at the end of p1
 xm_s1tp_gate_p2 s1tp_b test vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; same as the p1d pull-up
 xm_s1tp_gate_p3 s1tp_b tdata vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; same as the p1d pull-up
-xm_s1tp_n s1tp s1tp_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 100 fF edge well under 1 ns at ss
-xm_s1tp_p s1tp s1tp_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; twice the NMOS for equal edges
-
-* s1tn decode
-xm_s1tn_gate_n1 s1tn_b p1d s1tn_gate_s1 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; p1d arrives last and sits next to the output
-xm_s1tn_gate_n2 s1tn_gate_s1 test s1tn_gate_s2 vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
-xm_s1tn_gate_n3 s1tn_gate_s2 tdata_b vss vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; three in series into 100 fF
 xm_s1tn_gate_p1 s1tn_b p1d vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 100 fF rise at the end of p1
 xm_s1tn_gate_p2 s1tn_b test vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; same as the p1d pull-up
 xm_s1tn_gate_p3 s1tn_b tdata_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; same as the p1d pull-up
+xm_s1tp_n s1tp s1tp_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 100 fF edge well under 1 ns at ss
+xm_s1tp_p s1tp s1tp_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; twice the NMOS for equal edges
 xm_s1tn_n s1tn s1tn_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 100 fF edge well under 1 ns at ss
 xm_s1tn_p s1tn s1tn_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; twice the NMOS for equal edges
 
@@ -102,9 +105,9 @@ xm_dn_b_p dn_b dn vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u p
 
 * p2 gated by p1d
 xm_p2_gate_n1 p2_on_b p2 p2_gate_s vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches the p1 gate
-xm_p2_gate_n2 p2_gate_s p1d_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches the p1 gate
+xm_p2_gate_n2 p2_gate_s p1_late vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches the p1 gate
 xm_p2_gate_p1 p2_on_b p2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches the p1 gate
-xm_p2_gate_p2 p2_on_b p1d_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches the p1 gate
+xm_p2_gate_p2 p2_on_b p1_late vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches the p1 gate
 
 * p2t drivers
 xm_p2t_n p2t p2_on_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 150 fF edge well under 1 ns at ss
@@ -124,6 +127,10 @@ xm_p2d_n p2d p2_sense vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.6
 xm_p2d_p p2d p2_sense vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; as wide as the NMOS to unload the sense node
 xm_p2d_b_n p2d_b p2d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as the p2d driver
 xm_p2d_b_p p2d_b p2d vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS for equal edges
+
+* p2 interlock
+xm_p2_late_n p2_late p2d vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches the p1 interlock
+xm_p2_late_p p2_late p2d vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches the p1 interlock
 
 * comparator clock
 * clkc rises when p2t falls, so the comparator evaluates only after the p2 top plates open.
@@ -152,5 +159,7 @@ cw_dn_b dn_b vss 10f
 cw_clkc clkc vss 10f
 cw_p1_ramp p1_ramp vss 2f
 cw_p2_ramp p2_ramp vss 2f
+cw_p1_late p1_late vss 2f
+cw_p2_late p2_late vss 2f
 cw_sink_bias sink_bias vss 5f
 .ends
