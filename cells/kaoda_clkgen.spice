@@ -40,8 +40,8 @@ xm_p1t_b_p p1t_b p1t vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68
 xm_p1_ramp_reset p1_ramp p1_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; outruns the sink, so p1d rises at once
 xm_p1_ramp_sink p1_ramp sink_bias vss vss sg13_lv_nmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; five times xm_bias_sink, 6.6 uA at tt
 * The ramp capacitor is a PMOS, which stays depleted until the ramp is |Vtp|
-* below vdd. It so holds less charge where the threshold is high (ss and
-* cold), and that offsets the lower core current there.
+* below vdd. It therefore holds less charge where the threshold is high (ss
+* and cold), and that offsets the lower core current there.
 xm_p1_ramp_cap vdd p1_ramp vdd vdd sg13_lv_pmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; with the sink, sets the delay
 * The sense NMOS is twice the PMOS, so the threshold leans towards Vtn. It
 * trips earlier where Vtn is high, which offsets the slow corners once more.
