@@ -107,20 +107,22 @@ def steps(time, u1):
 
 
 def coefficients(held, step):
-    """Each block's step at u1 = 0, with one leakage term for all blocks, then each mode's offset and gain."""
-    rows, targets = [], []
-    for cycle in range(SETTLE_CYCLES, len(step)):
-        block = block_of(cycle)
-        if block >= len(BLOCKS) or (cycle - SETTLE_CYCLES) % BLOCK_CYCLES == 0:
-            continue
-        row = np.zeros(len(BLOCKS) + 1)
-        row[block] = 1.0
-        row[-1] = held[cycle]
-        rows.append(row)
-        targets.append(step[cycle])
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    plus, minus, test_plus, test_minus, leak = solution
-    if max(abs(plus), abs(minus), abs(test_plus), abs(test_minus)) > 0.2 * REFERENCE_STEP:
+    """Each block's mean step, then each mode's offset and gain.
+
+    u1's own leakage adds about 1e-3 of u1 to each step. u1 stays within a
+    few tens of mV, so that is a few tens of uV, common to both modes, and is
+    left in rather than fitted from a u1 that barely moves.
+    """
+    means, levels = [], []
+    for block in range(len(BLOCKS)):
+        first = SETTLE_CYCLES + block * BLOCK_CYCLES + 1
+        last = SETTLE_CYCLES + (block + 1) * BLOCK_CYCLES
+        if last > len(step):
+            raise BenchError(f"{len(step)} steps hold only {block} whole blocks")
+        means.append(float(np.mean(step[first:last])))
+        levels.append(float(np.mean(held[first:last])))
+    plus, minus, test_plus, test_minus = means
+    if max(abs(value) for value in means) > 0.2 * REFERENCE_STEP:
         raise BenchError(f"u1 steps of {plus:.4f}, {minus:.4f}, {test_plus:.4f} and {test_minus:.4f} V a cycle: "
                          "input and feedback do not cancel")
     figures = {}
@@ -131,7 +133,7 @@ def coefficients(held, step):
         figures[f"gain_{mode}_error_pct"] = 100 * (gain - 1)
     figures["offset_gap_mv"] = figures["offset_test_mv"] - figures["offset_normal_mv"]
     figures["gain_gap_pct"] = figures["gain_test_error_pct"] - figures["gain_normal_error_pct"]
-    figures["leak_per_cycle"] = -leak
+    figures["u1_mv"] = 1e3 * float(np.mean(levels))
     return figures
 
 

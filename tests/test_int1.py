@@ -7,7 +7,7 @@ from kaoda import int1
 from kaoda.bench import BenchError, PERIOD_NS
 
 
-def synthetic_steps(offset_normal=0.0, offset_test=0.0, gain_normal=1.0, gain_test=1.0, leak=0.001, start=0.02):
+def synthetic_steps(offset_normal=0.0, offset_test=0.0, gain_normal=1.0, gain_test=1.0, leak=0.0, start=0.01):
     """u1 of an integrator with the given input-referred offsets (V) and input coefficients."""
     count = int1.cycles()
     held = np.zeros(count)
@@ -25,18 +25,25 @@ def synthetic_steps(offset_normal=0.0, offset_test=0.0, gain_normal=1.0, gain_te
 
 def test_known_offsets_and_gains_are_found():
     figures = int1.coefficients(*synthetic_steps(1.5e-3, 1.2e-3, 0.999, 1.0004))
-    assert figures["offset_normal_mv"] == pytest.approx(1.5, abs=0.01)
-    assert figures["offset_test_mv"] == pytest.approx(1.2, abs=0.01)
+    assert figures["offset_normal_mv"] == pytest.approx(1.5, abs=0.005)
+    assert figures["offset_test_mv"] == pytest.approx(1.2, abs=0.005)
     assert figures["offset_gap_mv"] == pytest.approx(-0.3, abs=0.01)
     assert figures["gain_normal_error_pct"] == pytest.approx(-0.1, abs=0.002)
     assert figures["gain_test_error_pct"] == pytest.approx(0.04, abs=0.002)
-    assert figures["leak_per_cycle"] == pytest.approx(0.001, rel=0.05)
+    # u1 starts at 10 mV and climbs with the offsets
+    assert 10 < figures["u1_mv"] < 25
 
 
 def test_signs_of_offsets_are_kept():
     figures = int1.coefficients(*synthetic_steps(-2e-3, 0.5e-3))
-    assert figures["offset_normal_mv"] == pytest.approx(-2.0, abs=0.01)
-    assert figures["offset_test_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["offset_normal_mv"] == pytest.approx(-2.0, abs=0.005)
+    assert figures["offset_test_mv"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_leakage_leaves_the_gap_between_the_modes():
+    # leakage of 1e-3 a cycle with u1 near 10 mV moves both offsets alike
+    figures = int1.coefficients(*synthetic_steps(1.5e-3, 1.2e-3, leak=1e-3))
+    assert figures["offset_gap_mv"] == pytest.approx(-0.3, abs=0.02)
 
 
 def test_input_that_does_not_cancel_fails():
