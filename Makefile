@@ -61,3 +61,11 @@ clean:
 plots:
 	signoff sim signoff/kaoda.toml waveform int1_loop --corner tt
 	$(PYTHON) doc/plots.py
+
+# the drawn int1, for signoff/kaoda_int1.toml
+.PHONY: layout
+layout: build/gds/kaoda_int1.gds
+
+build/gds/kaoda_int1.gds: layout/kaoda_int1.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/kaoda_int1.py $@
