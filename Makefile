@@ -62,10 +62,15 @@ plots:
 	signoff sim signoff/kaoda.toml waveform int1_loop --corner tt
 	$(PYTHON) doc/plots.py
 
-# the drawn int1, for signoff/kaoda_int1.toml
+# the drawn int1, for signoff/kaoda_int1.toml, and the OTA it is compared with:
+# kaoda_ota without the estimated wire loads that the drawn wires replace
 .PHONY: layout
-layout: build/gds/kaoda_int1.gds
+layout: build/gds/kaoda_int1.gds build/gds/kaoda_ota_drawn.spice
 
 build/gds/kaoda_int1.gds: layout/kaoda_int1.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/kaoda_int1.py $@
+
+build/gds/kaoda_ota_drawn.spice: cells/kaoda_ota.spice
+	mkdir -p build/gds
+	grep -v '^cw_' $< > $@

@@ -171,19 +171,4 @@ xm41 cmbn p2t outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xm42 cmbn p2t_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm43 cmtp p2t cmc vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm44 cmtn p2t cmc vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wiring and bottom-plate parasitics
-cw_sump sump vss 10f
-cw_sumn sumn vss 10f
-cw_topp topp vss 10f
-cw_topn topn vss 10f
-cw_csbp csbp vss 20f
-cw_csbn csbn vss 20f
-cw_crbp crbp vss 20f
-cw_crbn crbn vss 20f
-cw_outp outp vss 40f
-cw_outn outn vss 40f
-cw_otap otap vss 5f
-cw_otan otan vss 5f
-cw_cmc cmc vss 10f
 .ends

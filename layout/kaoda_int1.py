@@ -46,9 +46,10 @@ class Canvas:
     def place(self, cell, trans):
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
-    def via(self, x, y, lower, upper, cols=1, rows=1, ends=None):
+    def via(self, x, y, lower, upper, cols=1, rows=1, ends=None, pad=None):
         """Cut arrays from metal lower up to metal upper, centred on (x, y). The two end metals get the cuts'
-        enclosure or the (width, height) in ends, since they join wires; the metals between get legal pads."""
+        enclosure or the (width, height) in ends, since they join wires; the metals between get legal pads,
+        or pad where they must be low."""
         pads = {}
         for level in range(METALS.index(lower), METALS.index(upper)):
             metal, above = METALS[level], METALS[level + 1]
@@ -65,39 +66,44 @@ class Canvas:
         for name, (width, height) in pads.items():
             if name in (lower, upper):
                 width, height = (ends or {}).get(name, (width, height))
+            elif pad:
+                width, height = max(width, pad[0]), max(height, pad[1])
             else:
                 width, height = max(width, MIN_PAD[name]), max(height, MIN_PAD[name])
             self.box(name, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
 
 class Bank:
-    """Vertical Metal3 spines, one a net, that the device rows reach on Metal2 and the capacitor array on its buses."""
+    """Vertical Metal3 spines, one a net, that the device rows and the capacitor array's buses reach."""
 
-    WIDTH = 400
+    WIDTH = 300
 
-    def __init__(self, canvas, x0, nets, avoid=(), pitch=1000):
+    def __init__(self, canvas, x0, nets, avoid=(), pitch=700):
         self.canvas, self.x, self.span = canvas, {}, {}
         x = x0
         for net in nets:
-            while any(abs(x - other) < 1100 for other in avoid):
+            while any(abs(x - other) < 900 for other in avoid):
                 x += pitch
             self.x[net] = x
             x += pitch
-        self.right = x - pitch + self.WIDTH // 2
+        self.left, self.right = x0 - self.WIDTH // 2, x - pitch + self.WIDTH // 2
 
     def extend(self, net, low, high):
         old = self.span.get(net, (low, high))
         self.span[net] = (min(old[0], low), max(old[1], high))
 
-    def reach(self, net, y, x_from, metal="m2", width=300):
-        x = self.x[net]
-        self.canvas.box(metal, min(x - 200, x_from), y - width // 2, max(x + 200, x_from), y + width - width // 2)
-        self.canvas.via(x, y, metal, "m3", ends={metal: (400, width), "m3": (self.WIDTH, 400)})
+    def reach(self, net, y, x_from, metal="m2", width=300, start="m2"):
+        """A wire on metal from x_from to the spine; it starts on metal start at x_from."""
+        x, cv = self.x[net], self.canvas
+        if start != metal:
+            cv.via(x_from, y, start, metal, ends={start: (400, width), metal: (400, width)}, pad=(500, 300))
+        cv.box(metal, min(x - 200, x_from), y - width // 2, max(x + 200, x_from), y + width - width // 2)
+        cv.via(x, y, *sorted((metal, "m3")), ends={metal: (400, width), "m3": (self.WIDTH, 400)}, pad=(500, 300))
         self.extend(net, y - 200, y + 200)
 
     def draw(self):
         for net, (low, high) in self.span.items():
-            x = self.x[net]
+            x, low, high = self.x[net], min(low, high - 600), max(high, low + 600)
             self.canvas.box("m3", x - self.WIDTH // 2, low, x + self.WIDTH // 2, high)
 
 
@@ -190,28 +196,201 @@ def draw_buses(cv, bank, lines, y_top, order):
         xs = [bank.x[net]]
         for x, start, width in lines[net]:
             cv.box("m4", x - width // 2, y - 200, x + width // 2, start)
-            cv.via(x, y, "m2", "m4", ends={"m2": (400, 300), "m4": (width, 400)})
+            cv.via(x, y, "m2", "m4", ends={"m2": (400, 300), "m4": (width, 400)}, pad=(500, 300))
             xs.append(x)
         cv.box("m2", min(xs) - 200, y - 150, max(xs) + 200, y + 150)
-        cv.via(bank.x[net], y, "m2", "m3", ends={"m2": (400, 300), "m3": (Bank.WIDTH, 400)})
-        bank.extend(net, y - 200, y + 200)
+        bank.reach(net, y, bank.x[net])
     return y_top - len(order) * 600
+
+
+
+# Device rows
+def unit_width(unit):
+    width, length, fingers = unit[:3]
+    return fingers * (length + 380) + 300
+
+
+def mos_row(cv, bank, kind, y0, units, bank_side, edge, gap=800):
+    """One row of MOS PCells over its tap strip, ending at x = edge next to the bank (bank_side "left" or "right").
+    Source and drain tracks run below the devices and gate tracks above, each to its spine in the bank.
+    A unit is (finger width, l, fingers, gate, source, drain, mirrored)."""
+    body = "vss" if kind == "n" else "vdd"
+    sd_nets, gate_nets = [], []
+    for _, _, _, gate, source, drain, _ in units:
+        sd_nets += [net for net in (source, drain) if net != body and net not in sd_nets]
+        gate_nets += [gate] if gate not in gate_nets else []
+    sd_y = {net: y0 + 1700 + k * 600 for k, net in enumerate(sd_nets)}
+    yd = y0 + 1700 + len(sd_nets) * 600 + 500
+    tallest = max(unit[0] for unit in units)
+    gate_y = {net: yd + tallest + 1100 + k * 600 for k, net in enumerate(gate_nets)}
+    total = sum(unit_width(unit) for unit in units) + gap * (len(units) - 1)
+    start = edge if bank_side == "left" else edge - total
+    x = start
+    for unit in units:
+        finger, length, fingers, gate, source, drain, mirrored = unit
+        pitch, width = length + 380, unit_width(unit)
+        cell = cv.pcell("nmos" if kind == "n" else "pmos", w=f"{finger * fingers / 1000:g}u", l=f"{length / 1000:g}u", ng=str(fingers))
+        cv.place(cell, db.Trans(db.Trans.M90, x + width, yd) if mirrored else db.Trans(x, yd))
+
+        def at(local):
+            return x + width - local if mirrored else x + local
+
+        # sources and drains down to their tracks, or to the tap
+        for strip in range(fingers + 1):
+            centre, net = at(150 + strip * pitch), (source if strip % 2 == 0 else drain)
+            if net == body:
+                cv.box("m1", centre - 80, y0 + 400, centre + 80, yd + 10)
+            else:
+                cv.box("m1", centre - 80, sd_y[net], centre + 80, yd + 10)
+                cv.via(centre, sd_y[net] + 150, "m1", "m2", ends={"m1": (300, 400), "m2": (400, 300)})
+
+        # gates joined by a poly bar above the fingers, up to the gate track
+        ends = sorted(at(340 + finger_index * pitch + side) for finger_index in range(fingers) for side in (0, length))
+        middle = (ends[0] + ends[-1]) // 2
+        left, right = min(ends[0], middle - 200), max(ends[-1], middle + 200)
+        cv.box("poly", left, yd + finger + 170, right, yd + finger + 560)
+        contacts = max(1, (right - left - 220 + 180) // 360)
+        first = middle - (contacts * 360 - 200) // 2
+        for k in range(contacts):
+            cv.box("cont", first + k * 360, yd + finger + 290, first + k * 360 + 160, yd + finger + 450)
+        cv.box("m1", min(first - 60, middle - 150), yd + finger + 240, max(first + contacts * 360 - 140, middle + 150), yd + finger + 500)
+        cv.box("m1", middle - 150, yd + finger + 240, middle + 150, gate_y[gate] + 150)
+        cv.via(middle, gate_y[gate] + 150, "m1", "m2", ends={"m1": (300, 400), "m2": (400, 300)})
+        x += width + gap
+    stop = x - gap
+
+    # tap strip and wells
+    cv.box("activ", start, y0 + 300, stop, y0 + 900)
+    for cx in range(start + 170, stop - 330, 500):
+        cv.box("cont", cx, y0 + 520, cx + 160, y0 + 680)
+    cv.box("m1", start, y0 + 400, stop, y0 + 800)
+    if kind == "n":
+        cv.box("psd", start - 100, y0 + 200, stop + 100, y0 + 1000)
+    else:
+        cv.box("nwell", start - 400, y0, stop + 400, yd + tallest + 700)
+        cv.box("psd", start - 180, yd - 300, stop + 180, yd + tallest + 300)
+
+    for y in [*sd_y.values(), *gate_y.values()]:
+        cv.box("m2", start, y, stop, y + 300)
+
+    # tracks to the bank: on Metal2 from the left, on Metal4 from the right, where they cross the other side's
+    if bank_side == "left":
+        for net, y in [*sd_y.items(), *gate_y.items()]:
+            bank.reach(net, y + 150, start - 600, metal="m4")
+            cv.box("m2", start - 800, y, start, y + 300)
+        cv.box("m1", start - 800, y0 + 400, start, y0 + 800)
+        bank.reach(body, y0 + 600, start - 600, metal="m4", width=400, start="m1")
+    else:
+        for net, y in [*sd_y.items(), *gate_y.items()]:
+            bank.reach(net, y + 150, stop)
+        bank.reach(body, y0 + 600, stop, metal="m1", width=400, start="m1")
+    return max(gate_y.values()) + 1000
+
+
+def pattern(text, a, b):
+    return [a if letter == "A" else b for letter in text]
+
+
+def nmos_switch(finger, fingers, gate, outer, inner, mirrored=False):
+    return (finger, 130, fingers, gate, outer, inner, mirrored)
+
+
+# OTA rows, left of the bank, from the bottom
+SINK_P, SINK_N = (5000, 4500, 3, "cmc", "vss", "foldp", False), (5000, 4500, 3, "cmc", "vss", "foldn", False)
+NCASC_P, NCASC_N = (5000, 2000, 1, "vbnc", "foldp", "otap", False), (5000, 2000, 1, "vbnc", "foldn", "otan", False)
+LOAD_P, LOAD_N = (5000, 1000, 1, "vbp", "vdd", "loadp", False), (5000, 1000, 1, "vbp", "vdd", "loadn", False)
+PCASC_P, PCASC_N = (5000, 500, 1, "vbpc", "loadp", "otap", False), (5000, 500, 1, "vbpc", "loadn", "otan", False)
+LEFT_ROWS = [
+    ("n", pattern("ABABABABA", SINK_P, SINK_N)),
+    ("n", pattern("BABABABAB", SINK_P, SINK_N)),
+    ("n", pattern("ABBAABBAABBAABBAABBA", NCASC_P, NCASC_N)),
+    ("n", [(5000, 4500, 6, "vbn", "vss", "vbn", False), (5000, 4500, 3, "vbn", "vss", "mirror", False),
+           (5000, 4500, 4, "vbn", "vss", "sink_edge", False), (5000, 4500, 3, "vbn", "vss", "vbpc", False)]),
+    ("n", [(5000, 2000, 8, "ibias", "vbn", "ibias", False), (5000, 2000, 4, "ibias", "mirror", "vbp", False),
+           (3500, 2000, 1, "vbnc", "sink_edge", "vbnc", False)]),
+    ("p", [(5000, 1000, 2, "vbp", "vdd", "vbp", False), (5000, 1000, 2, "vbp", "vdd", "vbnc", False),
+           (5000, 1000, 3, "vbp", "vdd", "load_edge", False), (2000, 500, 1, "vbpc", "load_edge", "vbpc", False)]),
+    ("p", [(5000, 1000, 26, "vbp", "vdd", "tail", False)]),
+    ("p", pattern("ABBAABBAAB", LOAD_P, LOAD_N)),
+    ("p", pattern("ABBAABBAAB", PCASC_P, PCASC_N)),
+]
+
+
+def switch_row(finger, fingers, suffix):
+    """Input, test, reference and vcm switches of one polarity, p side then n side. The test switches are
+    copies of the input switch, mirrored on either side of it."""
+    units = []
+    for sampled, referred, source, first, second in (("csbp", "crbp", "inp", "refn", "refp"), ("csbn", "crbn", "inn", "refp", "refn")):
+        units += [nmos_switch(finger, fingers, "s1tn" + suffix, first, sampled, True),
+                  nmos_switch(finger, fingers, "s1in" + suffix, source, sampled),
+                  nmos_switch(finger, fingers, "s1tp" + suffix, second, sampled, True),
+                  nmos_switch(finger, fingers, "dy" + suffix, first, referred),
+                  nmos_switch(finger, fingers, "dn" + suffix, second, referred),
+                  nmos_switch(finger, fingers, "p2d" + suffix, "vcm", sampled),
+                  nmos_switch(finger, fingers, "p2d" + suffix, "vcm", referred)]
+    return units
+
+
+# switch rows and the input pair, right of the bank, from the bottom
+PAIR_P, PAIR_N = (5000, 500, 4, "sump", "tail", "foldn", False), (5000, 500, 4, "sumn", "tail", "foldp", False)
+RIGHT_ROWS = [
+    ("n", switch_row(4000, 2, "")),
+    ("p", switch_row(4000, 4, "_b")),
+    ("n", [nmos_switch(2000, 1, "p1t", "vcmi", "topp"), nmos_switch(2000, 1, "p1t", "vcmi", "topn"),
+           nmos_switch(2000, 1, "p2t", "sumn", "topp"), nmos_switch(2000, 1, "p2t", "sump", "topn"),
+           nmos_switch(1000, 1, "p1t", "vcm", "cmbp"), nmos_switch(1000, 1, "p1t", "vcm", "cmbn"),
+           nmos_switch(500, 1, "p1t", "vbn", "cmtp"), nmos_switch(500, 1, "p1t", "vbn", "cmtn"),
+           nmos_switch(1000, 1, "p2t", "outp", "cmbp"), nmos_switch(1000, 1, "p2t", "outn", "cmbn"),
+           nmos_switch(500, 1, "p2t", "cmc", "cmtp"), nmos_switch(500, 1, "p2t", "cmc", "cmtn")]),
+    ("p", [nmos_switch(2000, 1, "p1t_b", "vcm", "cmbp"), nmos_switch(2000, 1, "p1t_b", "vcm", "cmbn"),
+           nmos_switch(2000, 1, "p2t_b", "outp", "cmbp"), nmos_switch(2000, 1, "p2t_b", "outn", "cmbn")]),
+    ("p", pattern("ABBAABBA", PAIR_P, PAIR_N)),
+    ("p", pattern("BAABBAAB", PAIR_P, PAIR_N)),
+]
+
+
+
+# Nets of the bank, left to right
+BANK = ["vss", "vdd", "vcm", "vcmi", "refp", "refn", "inp", "inn", "csbp", "csbn", "crbp", "crbn",
+        "s1in", "s1in_b", "s1tp", "s1tp_b", "s1tn", "s1tn_b", "dy", "dy_b", "dn", "dn_b", "p2d", "p2d_b",
+        "topp", "topn", "sump", "sumn", "p1t", "p1t_b", "p2t", "p2t_b", "cmbp", "cmbn", "cmtp", "cmtn",
+        "outp", "outn", "cmc", "vbn", "otap", "otan", "foldp", "foldn", "tail", "loadp", "loadn",
+        "vbp", "vbpc", "vbnc", "ibias", "mirror", "sink_edge", "load_edge"]
+# array buses from the top; the summing nodes' lie far apart
+BUSES = ["sump", "topp", "cmtp", "outp", "csbp", "crbp", "cmbp", "vss",
+         "cmbn", "crbn", "csbn", "outn", "cmtn", "topn", "cmc", "sumn"]
+PORTS = ("inp inn refp refn vcm vcmi ibias outp outn otap otan sump sumn cmc p1t p1t_b p2t p2t_b p2d p2d_b "
+         "s1in s1in_b s1tp s1tp_b s1tn s1tn_b dy dy_b dn dn_b vdd vss").split()
+
+
+def row_width(units, gap=800):
+    return sum(unit_width(unit) for unit in units) + gap * (len(units) - 1)
 
 
 def main(path):
     cv = Canvas("kaoda_int1")
-    lines, right, top = draw_array(cv, 0, 20000)
-    # the summing nodes' buses lie far apart
-    order = ["sump", "topp", "cmtp", "outp", "csbp", "crbp", "cmbp", "vss",
-             "cmbn", "crbn", "csbn", "outn", "cmtn", "topn", "cmc", "sumn"]
-    bank = Bank(cv, 150000, order, [x for net in lines for x, *_ in lines[net]])
-    draw_buses(cv, bank, lines, 17500, order)
+    plan = array_plan()
+    lines_x = [column["x"] + top_line(column, net) for column in plan for net in column["tops"]]
+    lines_x += [column["x"] + bottom_line(column, net) for column in plan for net in column["bottoms"]]
+    lines_x.append(bottom_line({"bottoms": ["", "vss"]}, "vss"))
+    bank = Bank(cv, max(row_width(units) for _, units in LEFT_ROWS) + 3000, BANK, lines_x)
+
+    # OTA left of the bank, switches and input pair right of it
+    left = right = 0
+    for kind, units in LEFT_ROWS:
+        left = mos_row(cv, bank, kind, left, units, "right", bank.left - 2000) + 1000
+    for kind, units in RIGHT_ROWS:
+        right = mos_row(cv, bank, kind, right, units, "left", bank.right + 2000) + 1000
+
+    # capacitor array over its buses
+    bus_top = max(left, right) + 2000 + 600 * (len(BUSES) - 1)
+    lines, _, _ = draw_array(cv, 0, bus_top + 3000)
+    draw_buses(cv, bank, lines, bus_top, BUSES)
     bank.draw()
-    for net in order:
+    for net in PORTS:
         cv.label("m3", net, bank.x[net], bank.span[net][0] + 200)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     cv.layout.write(path)
-
 
 if __name__ == "__main__":
     main(sys.argv[1])
