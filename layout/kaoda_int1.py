@@ -350,12 +350,13 @@ RIGHT_ROWS = [
 
 
 
-# Nets of the bank, left to right
-BANK = ["vss", "vdd", "vcm", "vcmi", "refp", "refn", "inp", "inn", "csbp", "csbn", "crbp", "crbn",
-        "s1in", "s1in_b", "s1tp", "s1tp_b", "s1tn", "s1tn_b", "dy", "dy_b", "dn", "dn_b", "p2d", "p2d_b",
-        "topp", "topn", "sump", "sumn", "p1t", "p1t_b", "p2t", "p2t_b", "cmbp", "cmbn", "cmtp", "cmtn",
-        "outp", "outn", "cmc", "vbn", "otap", "otan", "foldp", "foldn", "tail", "loadp", "loadn",
-        "vbp", "vbpc", "vbnc", "ibias", "mirror", "sink_edge", "load_edge"]
+# Nets of the bank, left to right: clocks beside the supplies, and the summing and top-plate nodes
+# kept apart by quiet nets
+BANK = ["vss", "vdd", "p1t", "p1t_b", "p2t", "p2t_b", "p2d", "p2d_b", "s1in", "s1in_b", "s1tp", "s1tp_b",
+        "s1tn", "s1tn_b", "dy", "dy_b", "dn", "dn_b", "inp", "inn", "refp", "refn", "csbp", "csbn", "crbp", "crbn",
+        "cmbp", "cmbn", "cmtp", "cmtn", "vcm", "topp", "vcmi", "topn", "vbn", "sump", "ibias", "sumn", "vbp",
+        "outp", "vbpc", "outn", "cmc", "otap", "otan", "foldp", "foldn", "tail", "loadp", "loadn", "vbnc",
+        "mirror", "sink_edge", "load_edge"]
 # array buses from the top; the summing nodes' lie far apart
 BUSES = ["sump", "topp", "cmtp", "outp", "csbp", "crbp", "cmbp", "vss",
          "cmbn", "crbn", "csbn", "outn", "cmtn", "topn", "cmc", "sumn"]
