@@ -1,4 +1,4 @@
-# kaoda_int1 layout: klayout.db and the kit's PCells; run with $PYTHON_EXE layout/kaoda_int1.py OUT.gds
+# Draws kaoda_int1 with klayout.db and the kit's PCells: $PYTHON_EXE layout/kaoda_int1.py OUT.gds [--png PICTURE]
 import os
 import sys
 
@@ -92,11 +92,11 @@ class Bank:
         old = self.span.get(net, (low, high))
         self.span[net] = (min(old[0], low), max(old[1], high))
 
-    def reach(self, net, y, x_from, metal="m2", width=300, start="m2"):
-        """A wire on metal from x_from to the spine; it starts on metal start at x_from."""
+    def reach(self, net, y, x_from, metal="m2", width=300, via_from=None):
+        """A wire on metal from x_from to the spine, dropped at x_from from the metal via_from if given."""
         x, cv = self.x[net], self.canvas
-        if start != metal:
-            cv.via(x_from, y, start, metal, ends={start: (400, width), metal: (400, width)}, pad=(500, 300))
+        if via_from:
+            cv.via(x_from, y, via_from, metal, ends={via_from: (400, width), metal: (400, width)}, pad=(500, 300))
         cv.box(metal, min(x - 200, x_from), y - width // 2, max(x + 200, x_from), y + width - width // 2)
         cv.via(x, y, *sorted((metal, "m3")), ends={metal: (400, width), "m3": (self.WIDTH, 400)}, pad=(500, 300))
         self.extend(net, y - 200, y + 200)
@@ -122,7 +122,7 @@ def array_plan():
     """Every column with its units, its top-plate nets (left gap) and bottom-plate nets (right gap), and its x."""
     columns = [["X"] * 10] + [["X", *units, "X"] for units in COLUMNS] + [["X"] * 10]
     plan, x = [], 0
-    for index, units in enumerate(columns):
+    for units in columns:
         tops = list(dict.fromkeys(PLATES[unit][0] for unit in units if unit != "X"))
         bottoms = list(dict.fromkeys(PLATES[unit][1] for unit in units if unit != "X"))
         if plan:
@@ -132,16 +132,20 @@ def array_plan():
     return plan
 
 
-def top_line(plan_column, net):
-    return -1550 - 1100 * plan_column["tops"].index(net)
+def top_line(column, net):
+    return -1550 - 1100 * column["tops"].index(net)
 
 
-def bottom_line(plan_column, net):
-    return 14400 + 1400 * plan_column["bottoms"].index(net)
+def slot(index):
+    return 14400 + 1400 * index
+
+
+def bottom_line(column, net):
+    return slot(column["bottoms"].index(net))
 
 
 def draw_array(cv, x0, y0):
-    """The array with its dummy ring. Returns {net: [(x, y) where its vertical Metal4 line starts]}."""
+    """The array with its dummy ring. Returns {net: [(x, top end, width) of each of its vertical Metal4 lines]}."""
     plan, cap, lines = array_plan(), cv.pcell("cmim", w="12.9u", l="12.9u"), {}
     for column in plan:
         x = x0 + column["x"]
@@ -183,10 +187,10 @@ def draw_array(cv, x0, y0):
         for low, high in zip(dummies, dummies[1:]):
             if high == low + 1:
                 cv.box("m5", x0 + column["x"] + 3000, y0 + low * PITCH_Y + 13400, x0 + column["x"] + 9000, y0 + high * PITCH_Y - 500)
-    corner = x0 + plan[0]["x"] + bottom_line({"bottoms": ["", "vss"]}, "vss")
+    corner = x0 + plan[0]["x"] + slot(1)
     cv.via(corner, y0 + 2000, "m4", "m5", 2, 2, ends={"m4": (1000, 1300), "m5": (1000, 1300)})
     lines["vss"] = [(corner, y0 + 2000, 1000)]
-    return lines, x0 + plan[-1]["x"] + UNIT + 600, y0 + 10 * PITCH_Y
+    return lines
 
 
 def draw_buses(cv, bank, lines, y_top, order):
@@ -200,14 +204,16 @@ def draw_buses(cv, bank, lines, y_top, order):
             xs.append(x)
         cv.box("m2", min(xs) - 200, y - 150, max(xs) + 200, y + 150)
         bank.reach(net, y, bank.x[net])
-    return y_top - len(order) * 600
-
 
 
 # Device rows
 def unit_width(unit):
-    width, length, fingers = unit[:3]
+    _, length, fingers = unit[:3]
     return fingers * (length + 380) + 300
+
+
+def row_width(units, gap=800):
+    return sum(unit_width(unit) for unit in units) + gap * (len(units) - 1)
 
 
 def mos_row(cv, bank, kind, y0, units, bank_side, edge, gap=800):
@@ -223,9 +229,8 @@ def mos_row(cv, bank, kind, y0, units, bank_side, edge, gap=800):
     yd = y0 + 1700 + len(sd_nets) * 600 + 500
     tallest = max(unit[0] for unit in units)
     gate_y = {net: yd + tallest + 1100 + k * 600 for k, net in enumerate(gate_nets)}
-    total = sum(unit_width(unit) for unit in units) + gap * (len(units) - 1)
-    start = edge if bank_side == "left" else edge - total
-    x = start
+    row_left = edge if bank_side == "left" else edge - row_width(units, gap)
+    x = row_left
     for unit in units:
         finger, length, fingers, gate, source, drain, mirrored = unit
         pitch, width = length + 380, unit_width(unit)
@@ -257,33 +262,33 @@ def mos_row(cv, bank, kind, y0, units, bank_side, edge, gap=800):
         cv.box("m1", middle - 150, yd + finger + 240, middle + 150, gate_y[gate] + 150)
         cv.via(middle, gate_y[gate] + 150, "m1", "m2", ends={"m1": (300, 400), "m2": (400, 300)})
         x += width + gap
-    stop = x - gap
+    row_right = x - gap
 
     # tap strip and wells
-    cv.box("activ", start, y0 + 300, stop, y0 + 900)
-    for cx in range(start + 170, stop - 330, 500):
+    cv.box("activ", row_left, y0 + 300, row_right, y0 + 900)
+    for cx in range(row_left + 170, row_right - 330, 500):
         cv.box("cont", cx, y0 + 520, cx + 160, y0 + 680)
-    cv.box("m1", start, y0 + 400, stop, y0 + 800)
+    cv.box("m1", row_left, y0 + 400, row_right, y0 + 800)
     if kind == "n":
-        cv.box("psd", start - 100, y0 + 200, stop + 100, y0 + 1000)
+        cv.box("psd", row_left - 100, y0 + 200, row_right + 100, y0 + 1000)
     else:
-        cv.box("nwell", start - 400, y0, stop + 400, yd + tallest + 700)
-        cv.box("psd", start - 180, yd - 300, stop + 180, yd + tallest + 300)
+        cv.box("nwell", row_left - 400, y0, row_right + 400, yd + tallest + 700)
+        cv.box("psd", row_left - 180, yd - 300, row_right + 180, yd + tallest + 300)
 
     for y in [*sd_y.values(), *gate_y.values()]:
-        cv.box("m2", start, y, stop, y + 300)
+        cv.box("m2", row_left, y, row_right, y + 300)
 
     # tracks to the bank: on Metal2 from the left, on Metal4 from the right, where they cross the other side's
     if bank_side == "left":
         for net, y in [*sd_y.items(), *gate_y.items()]:
-            bank.reach(net, y + 150, start - 600, metal="m4")
-            cv.box("m2", start - 800, y, start, y + 300)
-        cv.box("m1", start - 800, y0 + 400, start, y0 + 800)
-        bank.reach(body, y0 + 600, start - 600, metal="m4", width=400, start="m1")
+            bank.reach(net, y + 150, row_left - 600, metal="m4", via_from="m2")
+            cv.box("m2", row_left - 800, y, row_left, y + 300)
+        cv.box("m1", row_left - 800, y0 + 400, row_left, y0 + 800)
+        bank.reach(body, y0 + 600, row_left - 600, metal="m4", width=400, via_from="m1")
     else:
         for net, y in [*sd_y.items(), *gate_y.items()]:
-            bank.reach(net, y + 150, stop)
-        bank.reach(body, y0 + 600, stop, metal="m1", width=400, start="m1")
+            bank.reach(net, y + 150, row_right)
+        bank.reach(body, y0 + 600, row_right, metal="m1", width=400)
     return max(gate_y.values()) + 1000
 
 
@@ -291,7 +296,7 @@ def pattern(text, a, b):
     return [a if letter == "A" else b for letter in text]
 
 
-def nmos_switch(finger, fingers, gate, outer, inner, mirrored=False):
+def switch(finger, fingers, gate, outer, inner, mirrored=False):
     return (finger, 130, fingers, gate, outer, inner, mirrored)
 
 
@@ -310,7 +315,6 @@ LEFT_ROWS = [
            (3500, 2000, 1, "vbnc", "sink_edge", "vbnc", False)]),
     ("p", [(5000, 1000, 2, "vbp", "vdd", "vbp", False), (5000, 1000, 2, "vbp", "vdd", "vbnc", False),
            (5000, 1000, 3, "vbp", "vdd", "load_edge", False), (2000, 500, 1, "vbpc", "load_edge", "vbpc", False)]),
-    ("p", [(5000, 1000, 26, "vbp", "vdd", "tail", False)]),
     ("p", pattern("ABBAABBAAB", LOAD_P, LOAD_N)),
     ("p", pattern("ABBAABBAAB", PCASC_P, PCASC_N)),
 ]
@@ -321,34 +325,33 @@ def switch_row(finger, fingers, suffix):
     copies of the input switch, mirrored on either side of it."""
     units = []
     for sampled, referred, source, first, second in (("csbp", "crbp", "inp", "refn", "refp"), ("csbn", "crbn", "inn", "refp", "refn")):
-        units += [nmos_switch(finger, fingers, "s1tn" + suffix, first, sampled, True),
-                  nmos_switch(finger, fingers, "s1in" + suffix, source, sampled),
-                  nmos_switch(finger, fingers, "s1tp" + suffix, second, sampled, True),
-                  nmos_switch(finger, fingers, "dy" + suffix, first, referred),
-                  nmos_switch(finger, fingers, "dn" + suffix, second, referred),
-                  nmos_switch(finger, fingers, "p2d" + suffix, "vcm", sampled),
-                  nmos_switch(finger, fingers, "p2d" + suffix, "vcm", referred)]
+        units += [switch(finger, fingers, "s1tn" + suffix, first, sampled, True),
+                  switch(finger, fingers, "s1in" + suffix, source, sampled),
+                  switch(finger, fingers, "s1tp" + suffix, second, sampled, True),
+                  switch(finger, fingers, "dy" + suffix, first, referred),
+                  switch(finger, fingers, "dn" + suffix, second, referred),
+                  switch(finger, fingers, "p2d" + suffix, "vcm", sampled),
+                  switch(finger, fingers, "p2d" + suffix, "vcm", referred)]
     return units
 
 
-# switch rows and the input pair, right of the bank, from the bottom
+# switch rows, the input pair and its tail, right of the bank, from the bottom
 PAIR_P, PAIR_N = (5000, 500, 4, "sump", "tail", "foldn", False), (5000, 500, 4, "sumn", "tail", "foldp", False)
 RIGHT_ROWS = [
     ("n", switch_row(4000, 2, "")),
     ("p", switch_row(4000, 4, "_b")),
-    ("n", [nmos_switch(2000, 1, "p1t", "vcmi", "topp"), nmos_switch(2000, 1, "p1t", "vcmi", "topn"),
-           nmos_switch(2000, 1, "p2t", "sumn", "topp"), nmos_switch(2000, 1, "p2t", "sump", "topn"),
-           nmos_switch(1000, 1, "p1t", "vcm", "cmbp"), nmos_switch(1000, 1, "p1t", "vcm", "cmbn"),
-           nmos_switch(500, 1, "p1t", "vbn", "cmtp"), nmos_switch(500, 1, "p1t", "vbn", "cmtn"),
-           nmos_switch(1000, 1, "p2t", "outp", "cmbp"), nmos_switch(1000, 1, "p2t", "outn", "cmbn"),
-           nmos_switch(500, 1, "p2t", "cmc", "cmtp"), nmos_switch(500, 1, "p2t", "cmc", "cmtn")]),
-    ("p", [nmos_switch(2000, 1, "p1t_b", "vcm", "cmbp"), nmos_switch(2000, 1, "p1t_b", "vcm", "cmbn"),
-           nmos_switch(2000, 1, "p2t_b", "outp", "cmbp"), nmos_switch(2000, 1, "p2t_b", "outn", "cmbn")]),
+    ("n", [switch(2000, 1, "p1t", "vcmi", "topp"), switch(2000, 1, "p1t", "vcmi", "topn"),
+           switch(2000, 1, "p2t", "sumn", "topp"), switch(2000, 1, "p2t", "sump", "topn"),
+           switch(1000, 1, "p1t", "vcm", "cmbp"), switch(1000, 1, "p1t", "vcm", "cmbn"),
+           switch(500, 1, "p1t", "vbn", "cmtp"), switch(500, 1, "p1t", "vbn", "cmtn"),
+           switch(1000, 1, "p2t", "outp", "cmbp"), switch(1000, 1, "p2t", "outn", "cmbn"),
+           switch(500, 1, "p2t", "cmc", "cmtp"), switch(500, 1, "p2t", "cmc", "cmtn")]),
+    ("p", [switch(2000, 1, "p1t_b", "vcm", "cmbp"), switch(2000, 1, "p1t_b", "vcm", "cmbn"),
+           switch(2000, 1, "p2t_b", "outp", "cmbp"), switch(2000, 1, "p2t_b", "outn", "cmbn")]),
     ("p", pattern("ABBAABBA", PAIR_P, PAIR_N)),
     ("p", pattern("BAABBAAB", PAIR_P, PAIR_N)),
+    ("p", [(5000, 1000, 26, "vbp", "vdd", "tail", False)]),
 ]
-
-
 
 # Nets of the bank, left to right: clocks beside the supplies, and the summing and top-plate nodes
 # kept apart by quiet nets
@@ -357,15 +360,11 @@ BANK = ["vss", "vdd", "p1t", "p1t_b", "p2t", "p2t_b", "p2d", "p2d_b", "s1in", "s
         "cmbp", "cmbn", "cmtp", "cmtn", "vcm", "topp", "vcmi", "topn", "vbn", "sump", "ibias", "sumn", "vbp",
         "outp", "vbpc", "outn", "cmc", "otap", "otan", "foldp", "foldn", "tail", "loadp", "loadn", "vbnc",
         "mirror", "sink_edge", "load_edge"]
-# array buses from the top; the summing nodes' lie far apart
+# array buses from the top, with the two summing nodes far apart
 BUSES = ["sump", "topp", "cmtp", "outp", "csbp", "crbp", "cmbp", "vss",
          "cmbn", "crbn", "csbn", "outn", "cmtn", "topn", "cmc", "sumn"]
 PORTS = ("inp inn refp refn vcm vcmi ibias outp outn otap otan sump sumn cmc p1t p1t_b p2t p2t_b p2d p2d_b "
          "s1in s1in_b s1tp s1tp_b s1tn s1tn_b dy dy_b dn dn_b vdd vss").split()
-
-
-def row_width(units, gap=800):
-    return sum(unit_width(unit) for unit in units) + gap * (len(units) - 1)
 
 
 def main(path):
@@ -373,7 +372,7 @@ def main(path):
     plan = array_plan()
     lines_x = [column["x"] + top_line(column, net) for column in plan for net in column["tops"]]
     lines_x += [column["x"] + bottom_line(column, net) for column in plan for net in column["bottoms"]]
-    lines_x.append(bottom_line({"bottoms": ["", "vss"]}, "vss"))
+    lines_x.append(slot(1))
     bank = Bank(cv, max(row_width(units) for _, units in LEFT_ROWS) + 3000, BANK, lines_x)
 
     # OTA left of the bank, switches and input pair right of it
@@ -385,7 +384,7 @@ def main(path):
 
     # capacitor array over its buses
     bus_top = max(left, right) + 2000 + 600 * (len(BUSES) - 1)
-    lines, _, _ = draw_array(cv, 0, bus_top + 3000)
+    lines = draw_array(cv, 0, bus_top + 3000)
     draw_buses(cv, bank, lines, bus_top, BUSES)
     bank.draw()
     for net in PORTS:
@@ -393,5 +392,19 @@ def main(path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     cv.layout.write(path)
 
+
+def picture(path, png, size=900):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(path, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, size, size)
+
+
 if __name__ == "__main__":
     main(sys.argv[1])
+    if "--png" in sys.argv:
+        picture(sys.argv[1], sys.argv[sys.argv.index("--png") + 1])
