@@ -1,0 +1,172 @@
+int1 layout notes
+=================
+
+kaoda_int1 is drawn by ``layout/kaoda_int1.py``, a klayout.db script that
+places the kit's PCells (cmim, nmos, pmos) one at a time and draws every wire
+itself. ``make layout`` writes ``build/gds/kaoda_int1.gds``, and
+``signoff/kaoda_int1.toml`` checks it and simulates its extraction. The OTA is
+drawn flat inside int1. The picture in ``doc/plots/int1_layout.png`` comes
+from ``$PYTHON_EXE layout/kaoda_int1.py build/gds/kaoda_int1.gds --png
+doc/plots/int1_layout.png``.
+
+Floorplan
+---------
+
+The capacitor array fills the top of the cell. Below it, each array net comes
+down to a Metal2 bus of its own, and the buses run to a bank of vertical
+Metal3 spines, one for each net of int1, in the middle of the cell. The device
+rows sit on both sides of the bank. Each row is a line of PCells over a tap
+strip, with its source and drain tracks below the devices and its gate tracks
+above, all on Metal2 and all reaching their spines. Rows left of the bank
+reach it on Metal2. Rows right of it change to Metal4 at their edge, so the
+two sides never meet on one layer in the bank. The port labels sit on the
+spines, on Metal3.
+
+==============================  =========================================
+left of the bank, from below    right of the bank, from below
+==============================  =========================================
+sinks xm4/xm5 (two rows)        NMOS input, test, reference and vcm TGs
+NMOS cascodes xm6/xm7           PMOS half of the same TGs
+xm12, xm13, xm19, xm17          top-plate and NMOS CMFB switches
+xm22, xm21, xm16                PMOS CMFB switches
+xm14, xm15, xm20, xm18          input pair xm1/xm2 (two rows)
+loads xm8/xm9                   tail xm3
+PMOS cascodes xm10/xm11
+==============================  =========================================
+
+Capacitor array
+---------------
+
+The array holds 13 columns of 8 units between a dummy column on each side and
+a dummy row above and below, 150 units in all. Every unit is the same cmim of
+12.9 um. Each column's left gap carries its top-plate spine on TopMetal1,
+which drops to a Metal4 line beside the column's lowest unit of that net. Its
+right gap carries one Metal4 line for each bottom-plate net, and every unit
+reaches them through the same Metal5 tab. The columns, left to right, and
+their units from the bottom:
+
+======  ============  ===================================================
+column  units         nets (top / bottom)
+======  ============  ===================================================
+1, 13   FFFFFFFF      Cf1n, sump / outn (also 6 and 8)
+2, 12   CCCCCCCC      Cf1p, sumn / outp (also 5 and 9)
+3       DEEDDEED      Cs1n (D) and Cr1n (E), topn / csbn and crbn
+4       ABBAABBA      Cs1p (A) and Cr1p (B), topp / csbp and crbp
+10      BAABBAAB      the same, with A and B exchanged
+11      EDDEEDDE      the same for the n side
+7       XUSTTSVX      CMFB: U cmtp/cmbp, S cmc/outp, T cmc/outn,
+                      V cmtn/cmbn, X dummy
+======  ============  ===================================================
+
+Every group has its centroid at the centre of the array. The four Cf columns
+of each side sit at 1, 6, 8 and 13 (Cf1n) and 2, 5, 9 and 12 (Cf1p), and the
+Cs1/Cr1 columns of a side mirror each other with A and B exchanged, so Cs1
+and Cr1 also share their centroid along the columns. The dummies have their
+top plate tied to their bottom plate and the ring tied to vss, so LVS drops
+them as shorted. The CMFB column needed three top-plate spines and four
+bottom-plate lines, so its gaps are wider than the others.
+
+Matching in the OTA
+-------------------
+
+============================  ==========================================
+pair                          arrangement
+============================  ==========================================
+input pair xm1/xm2            units of 4 fingers, ABBAABBA over BAABBAAB
+sinks xm4/xm5                 units of 3 fingers, a checkerboard in two
+                              rows of 9 units
+NMOS cascodes xm6/xm7         single fingers, ABBA five times
+loads xm8/xm9                 single fingers, ABBAABBAAB (5 + 5 units,
+                              centroids 0.1 finger pitch apart)
+PMOS cascodes xm10/xm11       the same
+============================  ==========================================
+
+The test switches xm5/xm6, xm9/xm10 (p side) and xm7/xm8, xm11/xm12 (n side)
+are the input switch's PCell, mirrored, one on each side of the input switch
+they copy.
+
+Results
+-------
+
+These figures come from the extracted layout, in ``signoff run
+signoff/kaoda_int1.toml`` on commit 2d75a14.
+
+==================  ==============================================
+check               result
+==================  ==============================================
+drc                 zero errors in the kit's decks (main and extra)
+lvs                 match, 168 devices and 32 ports (parallel
+                    fingers merged, shorted dummies dropped)
+pex                 kaoda_int1.wiring_fF = 2952 fF
+area                kaoda_int1.area_um2 = 75153 um² (286 x 263 um)
+planted fault       cs1_unit_on_cr1 caught by lvs
+==================  ==============================================
+
+The wiring on the nets that the schematic gave estimated loads, summed over
+all of each net's extracted capacitors (same run):
+
+=============  ==============  ==========  =============  ==============  ==========
+net            estimate (fF)   drawn (fF)  net            estimate (fF)   drawn (fF)
+=============  ==============  ==========  =============  ==============  ==========
+sump / sumn    10              233 / 230   outp / outn    40              299 / 300
+topp / topn    10              124 / 122   otap / otan    5               84 / 60
+csbp / csbn    20              223 / 233   cmc            10 + 10 (OTA)   282
+crbp / crbn    20              207 / 192   foldp / foldn  5 (OTA)         176 / 185
+=============  ==============  ==========  =============  ==============  ==========
+
+About 58 fF of each summing node's wiring goes to its own Cf1 bottom-plate
+net (outp or outn), where the TopMetal1 plates and spines pass over and beside
+the Metal5 bottom plates. That adds 0.7% to Cf1, and the Cs1 and Cr1 top
+plates gain the same share towards their bottom plates, so the coefficients
+move together. The two summing nodes see 42 fF between them, which is why the
+array buses put them at opposite ends and the bank puts bias nets between
+their spines.
+
+The locked row int1_extracted_phase_margin is not measured by ``signoff run``
+yet (see the failures below). A copy of ``benches/int1_loop.sp`` whose OTA
+saturation check reads int2's OTA in place of int1's (not committed) gives
+these figures on the extracted int1 of commit 2d75a14, against the schematic
+with its estimated loads (int1 of commit 1c670b4 with the same OTA):
+
+=============  ======================  =====================  =====================
+corner         phase_margin_deg        unity_gain_mhz         hold_phase_margin_deg
+               extracted / schematic   extracted / schematic  extracted / schematic
+=============  ======================  =====================  =====================
+tt             90.6 / 96.1             16.7 / 20.0            60.4 / 63.5
+ss_1v08_m40    74.5 / 76.8             41.8 / 63.7            52.3 / 51.4
+ff_1v32_125    83.2 / 87.8             17.3 / 20.8            54.7 / 56.2
+=============  ======================  =====================  =====================
+
+The extraction adds capacitance only, and the operating point of the
+extracted int1 in that bench matches the schematic's within 1 uV (cmc - vbn
+at tt).
+
+Failures met
+------------
+
+- TM1.a on every top-plate spine: the spines were 1.4 um wide, under the
+  1.64 um minimum of TopMetal1. They are 1.7 um now, which moved every column
+  0.15 um.
+- M2.d on 492 via pads: each row's tracks were drawn only from the row's end
+  to the bank, so the pads over the devices stood alone under the 0.144 um²
+  minimum area. Each track now runs the whole row. M3.d hit the spines of nets
+  that only one row uses, which were a single pad, so every spine is at least
+  0.6 um long.
+- LVS split vbn, vbp, vbpc, vbnc and ibias: in a row where one net is both a
+  gate and a source or drain, the script kept its tracks in one table keyed
+  by net, so the gate track replaced the other. The tracks are a list now.
+- In the trial cell, a dummy unit whose bottom plate was left open appeared
+  as an extra capacitor, because LVS drops only a shorted dummy. Every dummy
+  now ties its top plate to its bottom plate through a TopVia1, and the ring
+  goes to vss.
+- LVS refuses a schematic that holds ideal elements, and kaoda_ota.spice
+  carries four estimated wire loads (cw_foldp, cw_foldn, cw_tail, cw_cmc),
+  which int2 still needs. ``make layout`` therefore writes
+  ``build/gds/kaoda_ota_drawn.spice`` without them, and
+  ``signoff/kaoda_int1.toml`` compares int1 with that copy. int1's own
+  estimated loads are gone from kaoda_int1.spice.
+- int1_loop gives no value on the extracted int1. Its saturation check reads
+  ``@n.xint1.xota.xm1.nsg13_lv_pmos[vds]`` and the like, and the extracted
+  netlist is flat with its devices renumbered, so ngspice stops at the first
+  probe and signoff voids the run. The bench needs a check that holds on an
+  extracted int1 before the row can pass.
