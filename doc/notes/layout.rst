@@ -164,7 +164,9 @@ Failures met
   which int2 still needs. ``make layout`` therefore writes
   ``build/gds/kaoda_ota_drawn.spice`` without them, and
   ``signoff/kaoda_int1.toml`` compares int1 with that copy. int1's own
-  estimated loads are gone from kaoda_int1.spice.
+  estimated loads are gone from kaoda_int1.spice. Note that with
+  ``--schematic`` this configuration also gives int2 the OTA without its
+  loads, since ngspice keeps the first definition of kaoda_ota.
 - int1_loop gives no value on the extracted int1. Its saturation check reads
   ``@n.xint1.xota.xm1.nsg13_lv_pmos[vds]`` and the like, and the extracted
   netlist is flat with its devices renumbered, so ngspice stops at the first
