@@ -18,18 +18,36 @@ cload2 ib2 0 50f
 * synchronizer input
 cready ready 0 5f
 
+* margin probe
+* Once the start-up has been judged, a sink current ramps up at det until det
+* falls to vdd/2, which lies above the detector inverter's threshold.
+.param tend={ramp + 40u}
+iprobe xdut.det 0 PWL(0 0 {tend} 0 {tend + 100u} 0.5u)
+
 .csparam ramp={ramp}
-.save i(vsense1) v(ready) v(vdd) v(vcmi)
+.csparam tend={tend}
+.save i(vsense1) v(ready) v(vdd) v(vcmi) v(xdut.det)
 
 .control
-let tstop = ramp + 40u
-let tmax = tstop / 2000
+let tstop = tend + 100u
+let tmax = tend / 2000
 tran $&tmax $&tstop 0 $&tmax
 
+* A transient that stopped early leaves no figure.
+if time[length(time) - 1] < tstop * 0.999
+  echo "bias_startup: the transient stopped before its end"
+  quit
+end
+
+* start-up window
+let n = 0
+while time[n] < tend
+  let n = n + 1
+end
 let ib = i(vsense1)
 let rd = v(ready)
 let vd = v(vdd)
-let n = length(time)
+let det = v(xdut.det)
 let final = ib[n - 1]
 let final_ua = final * 1e6
 let vcmi_end = v(vcmi)[n - 1]
@@ -40,7 +58,7 @@ echo "vcmi at the end: $&vcmi_end V"
 * drift over the last 10 us
 let drift = 0
 let k = n - 1
-while time[k] > tstop - 10u
+while time[k] > tend - 10u
   if abs(ib[k] - final) > drift
     let drift = abs(ib[k] - final)
   end
@@ -80,8 +98,9 @@ while k >= 0
   let k = k - 1
 end
 
-* last sample with ready low
+* last sample with ready low, and ib1 there against its final value
 let tready = 0
+let ready_ib_pct = 0
 if rd[n - 1] < 0.5 * vd[n - 1]
   echo "ready never rises"
   let healthy = 0
@@ -90,6 +109,7 @@ else
   while k >= 0
     if rd[k] < 0.5 * vd[k]
       let tready = time[k]
+      let ready_ib_pct = ib[k] / final * 100
       break
     end
     let k = k - 1
@@ -114,6 +134,32 @@ if early > 0
   let healthy = 0
 end
 
+* det at the end of the window, and the probe current that pulls it to vdd/2
+let det_v = det[n - 1]
+let probe_flip = 0
+let flipped = 0
+let k = n
+if det_v < 0.5 * vd[n - 1]
+  echo "det ends below vdd/2, so there is no margin"
+  let flipped = 1
+  let k = length(time)
+end
+while k < length(time)
+  if det[k] < 0.5 * vd[k]
+    let fraction = (det[k - 1] - 0.5 * vd[k - 1]) / (det[k - 1] - det[k] + 0.5 * (vd[k] - vd[k - 1]))
+    let flip_time = time[k - 1] + fraction * (time[k] - time[k - 1])
+    let probe_flip = (flip_time - tend) / 100u * 0.5u
+    let flipped = 1
+    break
+  end
+  let k = k + 1
+end
+echo "det at the end: $&det_v V"
+if flipped = 0
+  echo "det did not fall to vdd/2 under a 0.5 uA probe"
+  let healthy = 0
+end
+
 * A core that settles before the ramp ends counts as zero.
 if healthy
   let settle_us = (tsettle - ramp) * 1e6
@@ -123,6 +169,12 @@ if healthy
   let ready_us = (tready - ramp) * 1e6
   echo "settle_us = $&settle_us"
   echo "ready_us = $&ready_us"
+  echo "ready_ib_pct = $&ready_ib_pct"
+
+* The copy at det is 2 of the 10 units of ib1.
+  let margin_pct = probe_flip / (0.2 * final) * 100
+  echo "det_v = $&det_v"
+  echo "margin_pct = $&margin_pct"
 end
 rusage time
 .endc

@@ -19,11 +19,6 @@ xmna vbn vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=4
 xmnb vbp vbn ns vss sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; K = 8 against xmna
 xr1 ns vss vss rsil w=0.5u l=200u b=12  ; about 36 kOhm sets 2 uA
 
-* ready detector
-* A replica of xmnb on 1.1 times the resistor sinks less than the copy once the core is above about 90% of its value.
-xmnd det vbn nd vss sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; copy of xmnb
-xrd nd vss vss rsil w=0.5u l=220u b=12  ; 1.1 times xr1
-
 * start-up
 * The sense node is pulled up by a strong-inversion PMOS copy of the core and
 * held low by a weak NMOS while the core is off.
@@ -44,9 +39,22 @@ xcv2 vcmi vss cap_cmim w=58u l=58u
 xcv3 vcmi vss cap_cmim w=58u l=58u
 xcv4 vcmi vss cap_cmim w=58u l=58u
 
-* ready logic, NOR of kick and not det
-xmi1n detb det vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmi1p detb det vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ready detector
+* The replica is a copy of xmnb under a cascode with the same gate, so det
+* hardly moves its current. On 0.84 of xr1 it sinks 6 to 8% less than the
+* 2-unit copy at the final current, and det rises. Below 85 to 90% of the
+* final current the replica wins and det falls.
+xmnd ndc vbn nd vss sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; copy of xmnb
+xmndc det vbn ndc vss sg13_lv_nmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u  ; three times xmnd, so xmnd keeps most of its current
+xrd nd vss vss rsil w=0.5u l=168u b=12  ; 0.84 of xr1
+
+* det inverter
+* A Schmitt trigger here stalled the start-up transient (timestep too small)
+* as it snapped, so det drives a plain inverter.
+xmi1n detb det vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L = 0.5 um limits the crowbar current while det passes through
+xmi1p detb det vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; threshold near 0.45 vdd, below det's crossing of vdd/2
+
+* ready, NOR of kick and detb
 xmo1n ready kick vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmo2n ready detb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmo1p stack kick vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stacked pull-up
@@ -57,6 +65,7 @@ cw_ib1 ib1 vss 20f
 cw_ib2 ib2 vss 20f
 cw_vcmi vcmi vss 20f
 cw_ready ready vss 10f
+cw_det det vss 5f
 cw_vbp vbp vss 10f
 cw_vbn vbn vss 10f
 .ends
