@@ -10,6 +10,13 @@ Each latch node drives one minimum inverter, and a second inverter then drives t
 
 The input pair is 4u/0.2u. Its gates sit at vcm, 0.54 V at ss, 1.08 V, -40 C, which is close to threshold, but the pair only has to discharge a few fF and the regeneration is fast. The latch burns no static current once it has decided, so the supply current is only the switched charge and leakage.
 
+Offset
+~~~~~~
+
+Each device of the input pair has 0.8 um2 of gate, so the kit's A_VT of 3.9 mV um alone gives 4.4 mV of threshold spread on each side, and the latch devices add to it. With the kit's mismatch drawn, the input offset has a sigma of 7.9 to 8.4 mV at the three corners.
+
+In the loop the offset costs little. Referred to the modulator input it is divided by the DC gain of both integrators ahead of the comparator, each set by its OTA's DC gain, and the calibration trims what is left along with the rest of the offset. What it does cost is int2's swing. int2 holds 0.6·u2 volts differential, and in the loop's difference equations (see doc/design.rst) a -6 dBFS sine takes u2 to 1.0, so int2 already swings 0.30 V a side against the 0.32 V a side that the OTA is designed for at 1.08 V (doc/notes/integrators.rst). An offset of V moves int2's output by V/2 a side. The comp_offset row therefore asks that 3 sigma about the mean stay within 20 mV, which keeps 10 mV a side in hand. The next model will take offset_mv of each sample as its comparator offset.
+
 Clock generator
 ---------------
 
@@ -28,6 +35,8 @@ Benches
 -------
 
 benches/comp.sp drives inp and inn through 1 kOhm with 1 pF on each node, clocks clk at 1.024 MHz with about 500 ns of evaluation, and loads y and yb with 20 fF. Four cycles are run: a full-scale positive preset (vcm ± 0.35 V), -1 mV at vcm, a full-scale negative preset, and +1 mV at vcm. Each preset puts y on the opposite level, so both 1 mV decisions have to move y. The bench checks y before and after each 1 mV decision and withholds resolve_ns if either went the wrong way. resolve_ns is the worse of the two delays from clk crossing vdd/2 to y crossing vdd/2. idd_ua is the average supply current over the four periods.
+
+benches/comp_offset.sp drives kaoda_comp alone as comp.sp does (inputs through 1 kOhm with 1 pF at vcm = vdd/2, clk from vddd through 50 ohm with 2 ns edges, 20 fF on y and yb). Each trial sets the differential input, starts afresh, precharges for 20 ns and reads y against yb 13 ns after clk rises. The bench checks that y is low at -40 mV and high at +40 mV, then halves that bracket 12 times and prints its middle as offset_mv, within 10 uV. A trial whose transient stops early, or whose y and yb are not at opposite rails, ends the run with no figure. Every trial follows the same precharge with no earlier decision held in the SR latch, unlike the loop. A run is 14 transients and takes about 14 s of CPU, so the row's 60 runs take about 14 CPU minutes.
 
 benches/clkgen.sp drives p1, p2, test, tdata and y from vddd sources through 50 ohm with 2 ns edges, and loads every integrator control with 150 fF (p1t, p2t, p1d, p2d and complements), every decoded control with 100 fF and clkc with 20 fF. Six cycles cover these settings of (test, tdata, y): 001, 010, 111, 100, 110 and 101. test and tdata change just after p2 rises, and y changes 3 ns after p2 falls. The printed figures are the following.
 
@@ -66,6 +75,18 @@ clkgen           ff_1v32_125   fall_delay_ns 3.65, gap_ns 8.70,               27
 
 The targets are 1 mV resolved within 100 ns and under 10 uA for the comparator, and a 3 to 6 ns delayed fall, no overlap and under 30 uA for the clock generator. The margin from p1t falling to p1d falling is 3.1 ns at tt, 3.4 ns at ss_1v08_m40 and 3.2 ns at ff_1v32_125.
 
+comp_offset with 20 mismatch samples at each corner, from ``signoff sim signoff/kaoda.toml comp_offset`` at commit 0bcbc9f (schematic), in mV:
+
+=============  =====  =====  ======  =======  ==============  ==============
+corner         mean   sigma  lowest  highest  mean - 3 sigma  mean + 3 sigma
+=============  =====  =====  ======  =======  ==============  ==============
+tt             0.72   8.06   -13.19  14.44    -23.47          24.90
+ss_1v08_m40    1.09   7.85   -12.90  15.22    -22.47          24.64
+ff_1v32_125    -0.16  8.42   -14.21  11.55    -25.41          25.08
+=============  =====  =====  ======  =======  ==============  ==============
+
+Without mismatch the bench reads within 10 uV of zero at every corner. A sample keeps its draw from corner to corner, so each sample's offset is nearly the same at all three.
+
 The comparator current is a fraction of a microamp and changes by up to a factor of two with the transient time step, so we read it only as being far below its budget.
 
 Outside the three corners we ran the clkgen bench once in a private deck at two crossings. At ss, 1.08 V, 125 C it gave fall_delay_ns 5.72 and gap_ns 6.99. At ff, 1.32 V, -40 C it gave fall_delay_ns 2.52, below the 3 ns floor, with a p1t to p1d margin of 2.1 ns. The comparator gave resolve_ns 1.39 at ss, 1.08 V, 125 C. No other crossing has been run.
@@ -79,12 +100,14 @@ Design failures
 
 **Delay spread wider than the window.** From ff, 1.32 V, -40 C (2.5 ns) to ss, 1.08 V, 125 C (5.7 ns) the chain spreads by 2.3 times, more than the 2 times of the 3 to 6 ns window, so no single L meets it at every crossing. This is still open. A delay element with a smaller temperature coefficient (for example a chain with part of its delay from a low-overdrive stage, which speeds up when hot) would be needed.
 
+**Comparator offset over its bound.** With 20 samples, 3 sigma about the mean reaches 25 mV, over the 20 mV of the comp_offset row at every corner, so the row fails. The input pair's 0.8 um2 a device is the largest term. A private copy with an 8u/0.5u pair (4 um2 a device) gave a sigma of 4.84 mV and 3 sigma within 14.8 mV at tt with the same 20 samples. Its resolve time, kickback and supply current have not been checked, and kaoda_comp is unchanged.
+
 **Measure output read as figures.** ngspice prints every ``meas`` result as ``name = value``, and sign-off judges every such line. Every ``meas`` in both benches now sends its output to /dev/null. We also left out ``rusage``, which prints its time in the same form.
 
 Not yet done
 ------------
 
-- Comparator offset with mismatch, its input-referred noise, and the kickback into int2 outputs have not been simulated.
+- The comparator's input-referred noise and its kickback into the int2 outputs have not been simulated. offset_mv comes from fresh decisions, so it leaves out any pull of the previous decision.
 - The skew between each control and its complement has not been measured.
 - The clkgen bench does not shorten the clock gap, so the p1d/p2d interlock has not been exercised.
 - Only the crossings listed above were run.
