@@ -1,6 +1,7 @@
 # kaoda build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
@@ -8,7 +9,7 @@ CELLS := $(wildcard cells/*.spice)
 
 all: build
 
-build: netlist
+build: netlist layout
 
 # every cell parses and elaborates with the kit's models
 netlist: build/netlist/ok
@@ -62,15 +63,16 @@ plots:
 	signoff sim signoff/kaoda.toml waveform int1_loop --corner tt
 	$(PYTHON) doc/plots.py
 
-# the drawn int1, for signoff/kaoda_int1.toml, and the OTA it is compared with:
-# kaoda_ota without the estimated wire loads that the drawn wires replace
+# the drawn int1, for signoff/kaoda_int1.toml, and the schematics it is compared
+# with: kaoda_int1 and kaoda_ota without the estimated wire loads that the drawn
+# wires replace
 .PHONY: layout
-layout: build/gds/kaoda_int1.gds build/gds/kaoda_ota_drawn.spice
+layout: build/gds/kaoda_int1.gds build/gds/kaoda_ota_drawn.spice build/gds/kaoda_int1_drawn.spice
 
 build/gds/kaoda_int1.gds: layout/kaoda_int1.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/kaoda_int1.py $@
 
-build/gds/kaoda_ota_drawn.spice: cells/kaoda_ota.spice
+build/gds/%_drawn.spice: cells/%.spice
 	mkdir -p build/gds
 	grep -v '^cw_' $< > $@
