@@ -155,23 +155,14 @@ while pass < 2
     set healthy = 0
   end
 
-  * The diodes xm12, xm14, xm16, xm18 and xm22, and xm13, whose vds is held at
-  * the vgs of xm12, are left out because PSP reports a weak-inversion vdsat of
-  * about 5 kT/q above vgs at 4 uA and 125 C. The replicas xm19 and xm20 sit
-  * at the triode edge by design.
-  let worst_margin = 1
-  foreach device xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xm3.nsg13_lv_pmos xm4.nsg13_lv_nmos xm5.nsg13_lv_nmos xm6.nsg13_lv_nmos xm7.nsg13_lv_nmos xm8.nsg13_lv_pmos xm9.nsg13_lv_pmos xm10.nsg13_lv_pmos xm11.nsg13_lv_pmos xm15.nsg13_lv_pmos xm17.nsg13_lv_nmos xm21.nsg13_lv_nmos
-    set name = "@n.xint1.xota.$device"
-    let margin = {$name}[vds] - {$name}[vdss]
-    if margin < worst_margin
-      let worst_margin = margin
-    end
-    if margin < 0
-      echo "FAIL: OTA device $device not saturated with $held held, vds - vdsat = $&margin V"
-      set healthy = 0
-    end
+  * Saturation of int1's OTA: every MOSFET's vds and vdsat go to a dump that
+  * kaoda.saturation (the bench's post) reads, because the extracted int1
+  * names the OTA's devices otherwise than the schematic
+  if pass = 1
+    show n : vds vdss > saturation_p1.txt
+  else
+    show n : vds vdss > saturation_p2.txt
   end
-  echo "$held held: smallest vds - vdsat in the OTA $&worst_margin V"
 
   * differential mode, voltage then current injection
   alter @vprobep[acmag] = 1

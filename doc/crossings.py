@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
+FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*$")
 
 
 def limits():
@@ -32,7 +33,8 @@ def parse(paths):
             if not match:
                 continue
             bench, corner, at, rest = match.groups()
-            if rest.startswith("the command") or "exited" in rest:
+            if not FIGURES.match(rest):
+                # a run that printed no figures: the reason stands in the table
                 results.setdefault(bench, {})[(corner, at.strip())] = {"failed": rest}
                 continue
             figures = dict(pair.split("=", 1) for pair in rest.split(", ") if "=" in pair)

@@ -43,6 +43,12 @@ TEST_PATTERN = (1, 1, 1, 0)
 CUT_NS = 488.0
 SEGMENT_CYCLES = 40
 
+# The first segment holds the supply ramp and the bias start-up, which at
+# ss_1v08_m40 creeps on for about 2 us after the ramp and stalled every step
+# of 31 to 50 ns; it ends after six cycles and takes at most 5 ns a step.
+POWERUP_CYCLES = 6
+POWERUP_MAX_STEP_NS = 5.0
+
 
 @dataclass(frozen=True)
 class Tolerance:
@@ -87,7 +93,11 @@ class BenchError(RuntimeError):
 
 
 class Stalled(BenchError):
-    pass
+    """ngspice stopped short of the segment's end."""
+
+
+class Rejected(BenchError):
+    """The segment ran to its end, but a decision in it failed its check."""
 
 
 def environment(name):
@@ -125,9 +135,9 @@ class Run:
         return self.cycles * PERIOD_NS
 
     def segments(self):
-        """(start, end) of each segment in ns; the first one holds the power-up and the settling cycles."""
+        """(start, end) of each segment in ns; the first one holds the power-up."""
         cuts = [0.0]
-        cycle = min(SETTLE_CYCLES, self.cycles)
+        cycle = min(POWERUP_CYCLES, self.cycles)
         while cycle * PERIOD_NS + CUT_NS < self.stop_ns() - PERIOD_NS / 2:
             cuts.append(cycle * PERIOD_NS + CUT_NS)
             cycle += SEGMENT_CYCLES
@@ -232,8 +242,10 @@ def write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial):
     length_ns = stop_ns - start_ns
     vectors = check_vectors(run)
     saved = sorted(set(nodes) | {vector for vector in vectors if vector.startswith("v(")})
-    control = [f"save {' '.join(saved)} {' '.join(vector for vector in vectors if vector.startswith('i('))}",
-               f"tran {step_ns:g}n {length_ns:.4f}n{' uic' if initial is None else ''}",
+    limit = f" 0 {POWERUP_MAX_STEP_NS:g}n" if index == 0 else ""
+    control = ["set num_threads=1",
+               f"save {' '.join(saved)} {' '.join(vector for vector in vectors if vector.startswith('i('))}",
+               f"tran {step_ns:g}n {length_ns:.4f}n{limit}{' uic' if initial is None else ''}",
                f"wrdata check.txt {' '.join(vectors)}",
                "let last = length(time) - 1",
                f"print {' '.join(f'{node}[last]' for node in nodes)} > final.txt",
@@ -276,7 +288,7 @@ def node_names(folder, run):
              f".include {ROOT / 'benches' / 'mod_fixture.inc'}",
              *fixture_sources(0.0, run.supply, run.supply_digital),
              *stimulus_lines(run, 0.0, PERIOD_NS),
-             ".control", "set filetype=ascii", "tran 0.1n 0.2n uic", "write nodes.raw", "quit", ".endc", ".end"]
+             ".control", "set num_threads=1", "set filetype=ascii", "tran 0.1n 0.2n uic", "write nodes.raw", "quit", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     simulate(deck)
     text = (folder / "nodes.raw").read_text(errors="replace")
@@ -308,6 +320,7 @@ class Record:
     time: list = field(default_factory=list)
     columns: list = field(default_factory=list)
     stalls: list = field(default_factory=list)
+    rejected: list = field(default_factory=list)
     cpu_s: float = 0.0
     points: int = 0
 
@@ -322,8 +335,36 @@ class Record:
         return np.concatenate(self.time), np.concatenate(self.columns).T
 
 
+def check_segment(path, start_ns, stop_ns, run):
+    """The decision check on the decisions that fall inside one segment, as far as the segment reaches."""
+    time, columns = measure.read_wrdata(path, len(check_vectors(run)))
+    time = time + start_ns * 1e-9
+    cycles = np.arange(CHECK_FROM_CYCLE, run.cycles - 1)
+    falls = (cycles * PERIOD_NS + p2_fall_ns()) * 1e-9
+    inside = (falls - U2_BEFORE_FALL_NS * 1e-9 >= time[0]) & (falls + HOLD_AFTER_FALL_NS * 1e-9 <= time[-1])
+    if not inside.any():
+        return
+    if falls[0] < time[0]:
+        # the decision before the cut must hold until the segment's first fall
+        head = time <= falls[inside][0]
+        levels = columns[0][head]
+        if not (np.all(levels > 0.7 * run.supply) or np.all(levels < 0.3 * run.supply)):
+            raise Rejected(f"y does not hold its level from the segment's start at {time[0]:.6g} s "
+                           f"(it spans {levels.min():.3f} to {levels.max():.3f} V)")
+    try:
+        measure.checked_decisions(time, columns[0], columns[1] - columns[2], falls[inside],
+                                  U2_BEFORE_FALL_NS * 1e-9, HOLD_AFTER_FALL_NS * 1e-9, measure.PERIOD,
+                                  run.supply, DECISION_MARGIN_V, end=time[-1])
+    except measure.MeasureError as error:
+        raise Rejected(str(error)) from error
+
+
 def simulate_segments(folder, run):
-    """Run every segment in turn; a segment that stalls is run again with the next step."""
+    """Run every segment in turn.
+
+    A segment that stalls, or whose decisions fail their check, is run again
+    from the same state with the next step; the log of each such attempt is
+    kept as segmentN.attemptM.log, and the count is printed."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     nodes = node_names(folder, run)
     record = Record()
@@ -333,14 +374,20 @@ def simulate_segments(folder, run):
             deck = write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial)
             try:
                 simulate(deck)
+                check_segment(folder / "check.txt", start_ns, stop_ns, run)
                 break
-            except Stalled as stall:
-                record.stalls.append(f"segment {index}, attempt {number}: {stall}")
+            except (Stalled, Rejected) as failure:
+                last_failure = str(failure)
+                kept = f"segment{index}.attempt{number}"
+                if isinstance(failure, Stalled):
+                    record.stalls.append(f"segment {index}, attempt {number}: ngspice stopped short ({kept}.log)")
+                else:
+                    record.rejected.append(f"segment {index}, attempt {number}: {failure} ({kept}.log)")
                 for suffix in (".sp", ".log"):
                     if deck.with_suffix(suffix).exists():
-                        deck.with_suffix(suffix).rename(folder / f"segment{index}.attempt{number}{suffix}")
+                        deck.with_suffix(suffix).rename(folder / f"{kept}{suffix}")
         else:
-            raise BenchError(f"segment {index} stalled at every step: {' | '.join(record.stalls[-2:])}")
+            raise BenchError(f"segment {index} failed at every step: {last_failure}")
         record.append(folder / "check.txt", start_ns, len(check_vectors(run)))
         (folder / "check.txt").rename(folder / f"check{index}.txt")
         initial = final_values(folder, run.supply)
@@ -403,6 +450,7 @@ def run_bench(kind):
     y, u2p, u2n, ready = columns[:4]
     (bits, checked), cycles = decisions(time, y, u2p - u2n, run)
     figures = {"decisions_checked": checked, "wrong_decisions": 0, "stalls": len(record.stalls),
+               "rejected_segments": len(record.rejected),
                "segments": len(run.segments()), "cpu_s": record.cpu_s,
                "cpu_s_per_cycle": record.cpu_s / run.cycles, "points_per_cycle": record.points / run.cycles,
                "wall_s": clock.time() - started}
@@ -423,6 +471,8 @@ def run_bench(kind):
                    header="time " + " ".join(check_vectors(run)))
     for stall in record.stalls:
         print("stall: " + stall.replace("=", " is "))
+    for rejected in record.rejected:
+        print("rejected: " + rejected.replace("=", " is "))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

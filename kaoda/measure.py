@@ -89,24 +89,28 @@ def sine_fit(bits, cycles_per_sample):
     return float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine))
 
 
-def checked_decisions(time, y, u2, falls, before, hold, period, supply, margin):
+def checked_decisions(time, y, u2, falls, before, hold, period, supply, margin, end=None):
     """The comparator's decision after each fall of p2, checked against the u2 it decided on.
 
     y must hold one logic level from `hold` after a fall until the next fall,
     and where u2 just before the fall is more than `margin` from zero, that
     level must be its sign (y = 1 for u2 > 0). Returns the bits and the count
-    of decisions that were checked against u2.
+    of decisions that were checked against u2. With `end`, a record that
+    stops before the last next fall (one segment of a run) is checked up to
+    `end`.
     """
     time, y, u2 = (np.asarray(values, dtype=float) for values in (time, y, u2))
     falls = np.asarray(falls, dtype=float)
     if len(falls) == 0:
         raise MeasureError("no decisions to check")
-    if falls[0] - before < time[0] or falls[-1] + period > time[-1]:
+    last = falls[-1] + (hold if end is not None else period)
+    if falls[0] - before < time[0] or last > time[-1] or (end is not None and end > time[-1]):
         raise MeasureError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not cover every decision")
     bits = np.empty(len(falls), dtype=int)
     for index, fall in enumerate(falls):
-        start, end = np.searchsorted(time, [fall + hold, fall + period])
-        levels = np.concatenate([np.interp([fall + hold, fall + period], time, y), y[start:end]])
+        stop = fall + period if end is None else min(fall + period, end)
+        first, after = np.searchsorted(time, [fall + hold, stop])
+        levels = np.concatenate([np.interp([fall + hold, stop], time, y), y[first:after]])
         if np.all(levels > 0.7 * supply):
             bits[index] = 1
         elif np.all(levels < 0.3 * supply):

@@ -165,6 +165,9 @@ class FakeNgspice:
         length = float(re.search(r"^tran \S+ (\S+)n", self.decks[-1], re.M)[1])
         times = np.linspace(0, length * 1e-9, 5)
         rows = [[time, 1.2, time, 0.6, time, 0.6, time, 1.2] for time in times]
+        if outcome == "flip":
+            # y falls in mid-cycle, with u2 still at zero, as a latch that a step carried over
+            rows[2][1] = 0.0
         np.savetxt(deck.parent / "check.txt", rows)
         (deck.parent / "final.txt").write_text("v(y)[last] = 1.2\nv(xdut.u2p)[last] = 0.6\n")
         return "ok"
@@ -197,7 +200,7 @@ def test_stalled_segment_is_run_again_on_other_time_points(monkeypatch, tmp_path
 
 def test_every_attempt_stalled_fails(monkeypatch, tmp_path, segment_run):
     monkeypatch.setattr(bench, "simulate", FakeNgspice([bench.Stalled("timestep too small")] * 10))
-    with pytest.raises(bench.BenchError, match="stalled at every step"):
+    with pytest.raises(bench.BenchError, match="failed at every step"):
         bench.simulate_segments(tmp_path, segment_run)
 
 
@@ -229,3 +232,33 @@ def test_supply_current_refuses_implausible_values():
 def test_supply_current_needs_ready():
     with pytest.raises(bench.BenchError):
         bench.supply_current(*supply_record(-173.5e-6, 0.0), 1.2)
+
+
+def test_segment_whose_latch_flips_is_run_again(monkeypatch, tmp_path, segment_run):
+    fake = FakeNgspice(["done", "flip", "flip"])
+    monkeypatch.setattr(bench, "simulate", fake)
+    record = bench.simulate_segments(tmp_path, segment_run)
+    assert len(record.rejected) == 2 and not record.stalls
+    assert "does not hold" in record.rejected[0]
+    assert (tmp_path / "segment1.attempt1.sp").exists()
+    steps = [re.search(r"^tran (\S+)", deck, re.M)[1] for deck in fake.decks[1:4]]
+    assert len(set(steps)) == 3
+    time, columns = record.arrays()
+    assert np.all(columns[0] == 1.2)
+
+
+def test_a_flip_at_every_step_fails(monkeypatch, tmp_path, segment_run):
+    monkeypatch.setattr(bench, "simulate", FakeNgspice(["done"] + ["flip"] * 10))
+    with pytest.raises(bench.BenchError, match="segment 1 failed at every step: y does not hold"):
+        bench.simulate_segments(tmp_path, segment_run)
+
+
+def test_power_up_segment_has_a_short_step_and_every_deck_one_thread(monkeypatch, tmp_path, segment_run):
+    fake = FakeNgspice([])
+    monkeypatch.setattr(bench, "simulate", fake)
+    bench.simulate_segments(tmp_path, segment_run)
+    first = segment_run.segments()[0]
+    assert first[1] == pytest.approx(bench.POWERUP_CYCLES * PERIOD_NS + bench.CUT_NS)
+    assert re.search(r"^tran 50n \S+ 0 5n uic$", fake.decks[0], re.M)
+    assert all(re.search(r"^tran 50n \S+$", deck, re.M) for deck in fake.decks[1:])
+    assert all("set num_threads=1" in deck for deck in fake.decks)

@@ -192,3 +192,23 @@ def test_decisions_need_the_whole_record():
     time, y, u2, falls = decision_record([0.2, -0.1, 0.05])
     with pytest.raises(measure.MeasureError):
         check((time[:5], y[:5], u2[:5], falls))
+
+
+def test_a_segment_is_checked_up_to_its_end():
+    time, y, u2, falls = decision_record([0.2, -0.1, 0.05, -0.05, 0.3], flip_in=2)
+    # a segment that ends just after the third fall does not reach the flip
+    keep = time <= falls[2] + 100e-9
+    end = time[keep][-1]
+    bits, _ = measure.checked_decisions(time[keep], y[keep], u2[keep], falls[:2], 0.5e-9, 30e-9,
+                                        measure.PERIOD, 1.2, 5e-3, end=end)
+    assert list(bits) == [1, 0]
+    # one that reaches it fails
+    keep = time <= falls[2] + 400e-9
+    end = time[keep][-1]
+    with pytest.raises(measure.MeasureError, match="hold"):
+        measure.checked_decisions(time[keep], y[keep], u2[keep], falls[:3], 0.5e-9, 30e-9,
+                                  measure.PERIOD, 1.2, 5e-3, end=end)
+    # and an end beyond the record is refused
+    with pytest.raises(measure.MeasureError, match="cover"):
+        measure.checked_decisions(time[keep], y[keep], u2[keep], falls[:3], 0.5e-9, 30e-9,
+                                  measure.PERIOD, 1.2, 5e-3, end=end + 1e-6)
