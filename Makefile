@@ -37,12 +37,15 @@ test: build pytest signoff
 tt:
 	signoff sim signoff/kaoda.toml mean400 --corner tt --at stimulus=plus,minus,test
 
-# once: the whole-modulator rows at tt again at the configuration's own
-# reltol, with half the breakpoint spacing and a smaller step
+# once: the whole-modulator rows and int1's coefficients (four mismatch
+# samples) at tt again at the configuration's own reltol, with half the
+# breakpoint spacing and a smaller step
 tolerance:
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
 		--at stimulus=plus,minus,test --out build/signoff/tight_mean400
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt --out build/signoff/tight
+	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml int1_coefficients --corner tt --samples 4 \
+		--out build/signoff/tight_int1
 
 # once: each block's shortest bench at the crossings beyond the sign-off
 # corners, tabled in doc/crossings.rst

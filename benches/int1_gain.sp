@@ -96,7 +96,7 @@ gcmc2 0 cmc2 fcmc2 0 10u
 
 .control
 save u1p u1n u2p u2n sum1p sum1n vcm cmc1 cmc2 xint1.vbn xint2.vbn vsupply#branch
-save xint1.xota.foldp xint1.xota.loadp vdd
+save vdd
 save xint1.cmtp xint1.cmtn xint1.cmbp xint1.cmbn xint2.cmtp xint2.cmtn xint2.cmbp xint2.cmbn
 op
 
@@ -135,29 +135,14 @@ if (abs(cmc_offset_2) > 0.01) | (abs(set_offset_2) > 0.01)
   set healthy = 0
 end
 
-* The diodes xm12, xm14, xm16, xm18 and xm22, and xm13, whose vds is held at
-* the vgs of xm12, are left out because PSP reports a weak-inversion vdsat of
-* about 5 kT/q above vgs at 4 uA and 125 C. The replicas xm19 and xm20 sit
-* at the triode edge by design.
-let worst_margin = 1
-foreach device xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xm3.nsg13_lv_pmos xm4.nsg13_lv_nmos xm5.nsg13_lv_nmos xm6.nsg13_lv_nmos xm7.nsg13_lv_nmos xm8.nsg13_lv_pmos xm9.nsg13_lv_pmos xm10.nsg13_lv_pmos xm11.nsg13_lv_pmos xm15.nsg13_lv_pmos xm17.nsg13_lv_nmos xm21.nsg13_lv_nmos
-  set name = "@n.xint1.xota.$device"
-  let margin = {$name}[vds] - {$name}[vdss]
-  if margin < worst_margin
-    let worst_margin = margin
-  end
-  if margin < 0
-    echo "FAIL: OTA device $device not saturated, vds - vdsat = $&margin V"
-    set healthy = 0
-  end
-end
-echo "smallest vds - vdsat in the OTA $&worst_margin V"
+* Saturation of int1's OTA: every MOSFET's vds and vdsat go to a dump that
+* kaoda.saturation (the bench's post) reads, because the extracted int1
+* names the OTA's devices otherwise than the schematic. Its margins of xm4
+* and xm8 are the folding node's and the load drain's headroom.
+show n : vds vdss > saturation_op.txt
 
-* cascode headroom and supply current, for the notes
-let fold_margin = v(xint1.xota.foldp) - @n.xint1.xota.xm4.nsg13_lv_nmos[vdss]
-let load_margin = v(vdd) - v(xint1.xota.loadp) - @n.xint1.xota.xm8.nsg13_lv_pmos[vdss]
+* supply current, for the notes
 let supply_ua = -vsupply#branch*1e6
-echo "folding node $&fold_margin V over the sinks' vdsat, load drain $&load_margin V over the loads' vdsat"
 echo "supply current of the bias block and both integrators $&supply_ua uA"
 
 * output swept from -0.64 V to 0.64 V differential in 20 mV steps

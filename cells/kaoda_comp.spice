@@ -3,8 +3,8 @@
 
 * tail and input pair
 xm_tail tail clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small tail drop so the pair still conducts with its gates at vcm = 0.54 V (ss, -40 C)
-xm_inp intp inp tail vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for gm at low overdrive, with L above minimum for offset
-xm_inn intn inn tail vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xm_inp
+xm_inp intp inp tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 um2 of gate for offset, W/L of 16 keeps most of the 4u/0.2u pair's gm at low overdrive
+xm_inn intn inn tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xm_inp
 
 * cross-coupled pair
 xm_latn_p lat_p lat_n intp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum L for speed, and small to keep the latch nodes light

@@ -93,7 +93,7 @@ refp / refn           0.84/0.24  0.90/0.30  0.96/0.36
 
 vcmi, the OTA input common mode and top-plate level, comes from the bias block.
 The bias_startup bench measures 0.297 V at tt, 0.290 V at ss_1v08_m40 and
-0.324 V at ff_1v32_125 (schematic), inside the 0.25 V to 0.40 V that the OTA
+0.324 V at ff_1v32_125 (schematic, ``signoff run`` at commit 301816b), inside the 0.25 V to 0.40 V that the OTA
 is designed for. The OTA output common mode
 is held at vcm by the SC CMFB.
 
@@ -101,9 +101,10 @@ Integration
 -----------
 
 ready reports only that the bias core is near its current. In the bias_startup
-bench with a 1 ms supply ramp it rises at 0.89 V of the ramp at tt, 0.95 V at
-ss_1v08_m40 and 0.83 V at ff_1v32_125 (schematic), below the 1.08 V minimum
-supply. The chip must therefore hold rst_n of the
+bench with a 1 ms supply ramp it rises 292, 227 and 290 us before the end of
+the ramp, at 0.85 V of the ramp at tt, 0.83 V at ss_1v08_m40 and 0.94 V at
+ff_1v32_125 (schematic, ``signoff run`` at commit 301816b), below the 1.08 V
+minimum supply. The chip must therefore hold rst_n of the
 calibration logic until vdd, vddd and the reference are within range (the
 power-management chip's own power-good), and the logic will restart
 calibration whenever ready falls.
@@ -174,8 +175,10 @@ applied 0.5 of full scale. The sine row was first written for 1024 cycles at
 keeps the fit's own error on an ideal loop under 0.06% of full scale, where an
 unweighted fit over that record was up to 1.2% off (``test_measure.py``).
 
-int1_coefficients reads int1's held output once a cycle and fits each block's
-step with one leakage term. In normal mode the input is ±0.6 V with y held at
+int1_coefficients reads int1's held output once a cycle and takes the mean of
+each block's steps. u1's own leakage adds about 1e-3 of u1 to each step; u1
+stays within a few tens of mV, so that is a few tens of uV common to both
+modes, and it is left in rather than fitted from a u1 that barely moves. In normal mode the input is ±0.6 V with y held at
 the same sign, and in the test mode tdata and y are held together, so u1
 moves by well under a millivolt a cycle and its step is the block's charge
 error. The step's mean over the two signs is the offset and its difference

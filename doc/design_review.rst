@@ -137,3 +137,62 @@ the three corners. Each finding has its fix and the run that covers it.
        a decision against u2 of more than 5 mV and prints the decisions
        checked and the stalls met; ``make tolerance`` reruns the rows at tt
        with tighter tolerances
+   * - C2
+     - The OTA's cascode biases (xm15 to xm18) put the folding node at
+       0.168 V at ss_1v08_m40 and 0.325 V at ff_1v32_125. At ff the output
+       left saturation at ±0.20 V a side (xm7 at vds - vdsat = -18 mV, gain
+       52.4 dB) and at ±0.30 V (39.8 dB); the DC gain margin at ff was
+       0.9 dB.
+     - serious
+     - The cascodes are biased from replicas (xm19, xm20) that track the
+       sinks' and loads' vdsat over the corners (doc/notes/integrators.rst).
+     - int1_gain prints dc_gain_db, gain_020_db and gain_030_db at every
+       corner in ``signoff run``: 59.9, 61.4 and 58.4 dB at zero output and
+       57.7, 59.4 and 52.2 dB at ±0.30 V (tt, ss_1v08_m40, ff_1v32_125,
+       schematic, commit 8292b90); ``make crossings`` at the crossings
+   * - C3
+     - At ss_1v08_m40 the ready detector's det rested at 0.647 V, and 3.2%
+       less current in its copy (about 3 sigma of the mirror mismatch) left
+       ready low for good, so calibration would never start.
+     - serious
+     - A cascoded replica of the core's resistor branch on 0.84 of its
+       resistor, so det goes to a rail, and a margin probe that prints how
+       much current the copy can still lose (doc/notes/bias.rst).
+     - the project's row ready_mismatch (at least 3%, 20 mismatch samples at
+       the three corners); the planted fault startup_off, caught by
+       bias_startup
+   * - C4
+     - The DC servos of the gain and loop benches fix cmc, the output common
+       mode and the differential output, so those checks read 0.2 mV and
+       1e-16 V by construction and could not fail; a wrongly wired CMFB
+       reference would pass.
+     - serious
+     - The loop benches check the servo's cmc against vbn, the SC CMFB's
+       real set point, and, with p1 held, against the set point that the
+       CMFB capacitors hold, each within 10 mV. A clocked int1 transient
+       with its own CMFB and no servo checks that the output common mode
+       settles to vcm.
+     - the health checks of int1_gain, int1_loop and int2_loop; the
+       project's row int1_cm_settle (at most 10 mV; 4.6 to 5.6 mV at the
+       three corners, schematic)
+   * - C5
+     - The clock generator's delayed fall was 2.5 ns at ff, 1.32 V, -40 C,
+       under its 3 ns floor, and 5.7 ns at ss, 1.08 V, 125 C.
+     - serious
+     - A current-starved delay biased from its own small beta multiplier,
+       which holds the delay at 3.77 to 5.23 ns at the three corners and the
+       crossings (doc/notes/comp_clkgen.rst).
+     - the project's rows clkgen_fall_delay (3 to 6 ns) and clkgen_startup;
+       ``make crossings``
+   * - C6
+     - With p1 held, int2's phase margin was 51.6 deg at ff_1v32_125 and
+       int1's 56.1 deg at ss_1v08_m40, and no bench printed them.
+     - minor
+     - The loop benches print the hold-phase margins
+       (hold_phase_margin_deg, hold_cm_phase_margin_deg); no locked row
+       binds them.
+     - int1_loop and int2_loop at every corner: with p1 held int1 has 63.5,
+       51.4 and 56.2 deg and int2 58.7, 59.3 and 55.7 deg (tt, ss_1v08_m40,
+       ff_1v32_125, schematic, commit 8292b90). The lowest, 51.4 deg, is
+       stable with a few percent of overshoot, and the held output has 474 ns
+       to settle against a unity-gain frequency above 40 MHz

@@ -57,19 +57,26 @@ class Tolerance:
     Breakpoints every `spacing` ns across each window (ns into the cycle)
     hold the step to tens of ps from the fall of p2 until y has settled, and
     across the rise of p2, where the comparator resets. A larger step there
-    decides the latch by numerics (doc/notes/modulator.rst). Each attempt
-    at a segment takes another output step and shifts the breakpoints, so
-    that a stalled segment is run again on other time points.
+    decides the latch by numerics (doc/notes/modulator.rst). The rise of p1,
+    where every switch of both integrators turns, gets breakpoints at
+    `scale` times the spacing, because a step there once carried the SR
+    latch over. Each attempt at a segment takes another output step and
+    shifts the breakpoints, so that a failed segment is run again on other
+    time points, and the last attempt also drops the long runs' tolerances
+    for the configuration's own (`last_options`).
     """
 
     options: str
     steps_ns: tuple
     shifts_ns: tuple
     spacing_ns: float
-    windows: tuple = ((967.0, 969.4), (490.8, 492.8))
+    last_options: str = ""
+    windows: tuple = ((967.0, 969.4, 1), (490.8, 492.8, 1), (2.0, 5.0, 2.5))
 
     def attempts(self):
-        return list(zip(self.steps_ns, self.shifts_ns))
+        count = len(self.steps_ns)
+        return [(step, shift, self.options if number < count else self.last_options)
+                for number, (step, shift) in enumerate(zip(self.steps_ns, self.shifts_ns), 1)]
 
 
 # The configuration's reltol of 1e-4 costs about twice the CPU of 1e-3.
@@ -217,11 +224,12 @@ def breakpoints(tolerance, start_ns, stop_ns, shift_ns):
     first_cycle = int(start_ns // PERIOD_NS)
     last_cycle = int(stop_ns // PERIOD_NS)
     for cycle in range(first_cycle, last_cycle + 1):
-        for first, last in tolerance.windows:
-            count = int(round((last - first) / tolerance.spacing_ns))
-            times += [cycle * PERIOD_NS + first + shift_ns + index * tolerance.spacing_ns - start_ns
+        for first, last, scale in tolerance.windows:
+            spacing = scale * tolerance.spacing_ns
+            count = int(round((last - first) / spacing))
+            times += [cycle * PERIOD_NS + first + shift_ns + index * spacing - start_ns
                       for index in range(count + 1)]
-    times = sorted(when for when in times if 0 < when < stop_ns - start_ns)
+    times = sorted({round(when, 4) for when in times if 0 < when < stop_ns - start_ns})
     if not times:
         return []
     text = " ".join(f"{when:.4f}n {(index % 2) * 1e-3:g}" for index, when in enumerate(times))
@@ -238,7 +246,7 @@ def check_vectors(run):
 
 
 def write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial):
-    step_ns, shift_ns = attempt
+    step_ns, shift_ns, tolerance_options = attempt
     length_ns = stop_ns - start_ns
     vectors = check_vectors(run)
     saved = sorted(set(nodes) | {vector for vector in vectors if vector.startswith("v(")})
@@ -251,7 +259,7 @@ def write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial):
                f"print {' '.join(f'{node}[last]' for node in nodes)} > final.txt",
                "quit"]
     # noinit keeps the initial solution of every later segment out of its log
-    options = f".option noinit {run.tolerance.options}"
+    options = f".option noinit {tolerance_options}"
     lines = [f"* kaoda {run.kind} {run.stimulus}, segment {index} from {start_ns:.2f} ns",
              *header_lines(environment("SIGNOFF_HEADER")),
              f".include {environment('SIGNOFF_NETLIST')}",
@@ -381,8 +389,10 @@ def simulate_segments(folder, run):
                 kept = f"segment{index}.attempt{number}"
                 if isinstance(failure, Stalled):
                     record.stalls.append(f"segment {index}, attempt {number}: ngspice stopped short ({kept}.log)")
+                    print("stall: " + record.stalls[-1].replace("=", " is "), flush=True)
                 else:
                     record.rejected.append(f"segment {index}, attempt {number}: {failure} ({kept}.log)")
+                    print("rejected: " + record.rejected[-1].replace("=", " is "), flush=True)
                 for suffix in (".sp", ".log"):
                     if deck.with_suffix(suffix).exists():
                         deck.with_suffix(suffix).rename(folder / f"{kept}{suffix}")
@@ -469,10 +479,6 @@ def run_bench(kind):
     else:
         np.savetxt(folder / "waveform.txt", np.column_stack([time, *columns]), fmt="%.10e",
                    header="time " + " ".join(check_vectors(run)))
-    for stall in record.stalls:
-        print("stall: " + stall.replace("=", " is "))
-    for rejected in record.rejected:
-        print("rejected: " + rejected.replace("=", " is "))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

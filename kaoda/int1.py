@@ -89,7 +89,7 @@ def write_deck(folder, supply, supply_digital, step_ns):
              options(),
              *fixture_sources(0.0, supply, supply_digital),
              *stimulus_lines(supply, supply_digital),
-             ".control", "save u1p u1n",
+             ".control", "set num_threads=1", "save u1p u1n",
              f"tran {step_ns:g}n {cycles() * PERIOD_NS:.3f}n uic",
              "wrdata u1.txt v(u1p) v(u1n)", "quit", ".endc", ".end"]
     deck = folder / "int1.sp"

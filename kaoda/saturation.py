@@ -188,6 +188,8 @@ def main(argv):
             print("%s: smallest vds - vdsat in int1's OTA %.4g V (%s), over %d devices"
                   % (label, min(found.values()), min(found, key=found.get),
                      sum(len(p) for p in devices.values())))
+            print("%s: vds - vdsat in V, " % label
+                  + ", ".join("%s %.3f" % (dev, found[dev]) for dev in CHECKED))
     except (OSError, SaturationError, ValueError, KeyError) as error:
         print("FAIL: saturation check could not run: %s" % error)
         return 1

@@ -101,9 +101,10 @@ def test_breakpoints_lie_in_the_windows():
     times = [time for time, _ in pwl_points(lines[0])[1:]]
     assert times == sorted(times)
     phases = [(time + start) % PERIOD_NS for time in times]
-    assert all(any(first + 0.05 - 1e-6 <= phase <= last + 0.05 + 1e-6 for first, last in tolerance.windows)
+    assert all(any(first + 0.05 - 1e-6 <= phase <= last + 0.05 + 1e-6 for first, last, _ in tolerance.windows)
                for phase in phases)
-    per_cycle = sum(round((last - first) / tolerance.spacing_ns) + 1 for first, last in tolerance.windows)
+    per_cycle = sum(round((last - first) / (scale * tolerance.spacing_ns)) + 1
+                    for first, last, scale in tolerance.windows)
     assert len(times) == 3 * per_cycle
 
 
@@ -262,3 +263,19 @@ def test_power_up_segment_has_a_short_step_and_every_deck_one_thread(monkeypatch
     assert re.search(r"^tran 50n \S+ 0 5n uic$", fake.decks[0], re.M)
     assert all(re.search(r"^tran 50n \S+$", deck, re.M) for deck in fake.decks[1:])
     assert all("set num_threads=1" in deck for deck in fake.decks)
+
+
+def test_windows_cover_both_edges_of_p2_and_the_rise_of_p1():
+    windows = bench.TOLERANCES["normal"].windows
+    fall, rise = bench.p2_fall_ns(), bench.P2_DELAY_NS
+    assert any(first <= fall + 0.5 and last >= fall + bench.EDGE_NS for first, last, _ in windows)
+    assert any(first <= rise + bench.EDGE_NS and last > rise + bench.EDGE_NS for first, last, _ in windows)
+    assert any(first <= bench.P1_DELAY_NS and last >= bench.P1_DELAY_NS + bench.EDGE_NS for first, last, _ in windows)
+
+
+def test_last_attempt_takes_the_configuration_tolerances(monkeypatch, tmp_path, segment_run):
+    fake = FakeNgspice([bench.Stalled("timestep too small")] * 3)
+    monkeypatch.setattr(bench, "simulate", fake)
+    bench.simulate_segments(tmp_path, segment_run)
+    options = [re.search(r"^\.option noinit(.*)$", deck, re.M)[1].strip() for deck in fake.decks[:4]]
+    assert options[:3] == [bench.TOLERANCES["normal"].options] * 3 and options[3] == ""

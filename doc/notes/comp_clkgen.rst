@@ -159,7 +159,17 @@ Design failures
 
 **Interlock too short.** The first version of the new cell (commit 8c61a35) gated each phase with the other phase's delayed complement itself, as the first cut did. With the phases 2 ns apart, p2t then rose while s1in_b or dn_b, which follow p1d_b by two gates, were still rising, and gap_ns was -0.21 ns at tt, -0.33 ns at ss_1v08_m40 and -0.15 ns at ff_1v32_125 (that cell with the bench of commit 0fa370c and ``--at gap=2n``). Slowing the NAND itself fixed the gap but stretched the p1t and p2t rising edges to about 1 ns. The gates now take p1_late and p2_late, long-channel inverters on p1d and p2d that rise about 1 ns after p1d_b and p2d_b, and only the interlock waits for them.
 
-**Comparator offset over its bound.** With 20 samples, 3 sigma about the mean reaches 25 mV, over the 20 mV of the comp_offset row at every corner, so the row fails. The input pair's 0.8 um2 a device is the largest term. A private copy with an 8u/0.5u pair (4 um2 a device) gave a sigma of 4.84 mV and 3 sigma within 14.8 mV at tt with the same 20 samples. Its resolve time, kickback and supply current have not been checked, and kaoda_comp is unchanged.
+**Comparator offset over its bound.** With 20 samples, 3 sigma about the mean reached 25 mV, over the 20 mV of the comp_offset row at every corner (first attempt, table above). The input pair's 0.8 um2 a device was the largest term. The pair is now 8u/0.5u (4 um2 a device, W/L of 16 against 20), which holds most of its gm at the low overdrive of vcm = 0.54 V. With the same 20 samples, ``signoff sim signoff/kaoda.toml comp comp_offset`` on that cell (schematic, the cell as committed with this note) gave, in mV:
+
+=============  =====  =====  ==============  ==============  ==========
+corner         mean   sigma  mean - 3 sigma  mean + 3 sigma  resolve_ns
+=============  =====  =====  ==============  ==============  ==========
+tt             0.27   4.84   -14.24          14.78           0.96
+ss_1v08_m40    0.45   4.57   -13.25          14.15           1.81
+ff_1v32_125    -0.60  5.40   -16.80          15.60           0.60
+=============  =====  =====  ==============  ==============  ==========
+
+so the row is met at all three corners, with 3.2 mV in hand at ff. The 1 mV decision is 0.1 ns slower at tt and ff and 0.2 ns faster at ss_1v08_m40 than with the small pair; it still ends inside the breakpoint window across the fall of p2 (doc/notes/modulator.rst). Each input now loads u2 with about 40 fF of gate against 7 fF.
 
 **Measure output read as figures.** ngspice prints every ``meas`` result as ``name = value``, and sign-off judges every such line. Every ``meas`` in both benches now sends its output to /dev/null. We also left out ``rusage``, which prints its time in the same form.
 

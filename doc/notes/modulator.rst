@@ -15,25 +15,34 @@ How a run goes
 --------------
 
 A run is cut into segments. The first one starts from zero (``tran uic``)
-with the supply ramp and covers the 16 settling cycles, and each later one
-covers 40 cycles. The cut lies 488 ns into a cycle, after p1d has fallen and
+with the supply ramp and the bias start-up and covers six cycles with the
+step held to at most 5 ns, and each later one covers 40 cycles. The cut lies 488 ns into a cycle, after p1d has fallen and
 before p2 rises. A segment ends by printing every node voltage of the circuit
 (about 290, the device-internal nodes aside), and the next segment starts
 from them as ``.ic`` lines without ``uic``, so ngspice's initial solution
 holds them and the model-internal nodes follow. The clock, reference and
-stimulus sources are shifted to the segment's start. A segment that stalls
-with "timestep too small" is run again with another output step and with its
-breakpoints shifted by 25 ps, up to four attempts, so a stall costs one
-segment and not the run. Any other ngspice error, a fourth stall, or a node
-that ends a segment as NaN or outside the rails fails the bench.
-
-Every decision of the comparator from cycle 8 on is checked. y must hold one
+stimulus sources are shifted to the segment's start. Every decision of the comparator from cycle 8 on is checked. y must hold one
 level from 30 ns after p2 falls until p2 falls again, and where u2 is more than
-5 mV from zero 0.5 ns before p2 falls, y must be its sign. One decision
-against u2 or one y that does not hold fails the bench. The counted bits are
-those checked decisions, so a bitstream never reaches a figure without its
-check. Every whole-modulator bench prints decisions_checked, stalls, segments,
-cpu_s, cpu_s_per_cycle and points_per_cycle beside its row's figure.
+5 mV from zero 0.5 ns before p2 falls, y must be its sign. The check runs on
+each segment as soon as it ends, and once more on the whole record.
+
+A segment that stalls with "timestep too small", or whose decisions fail the
+check, is run again from the same state with another output step and with its
+breakpoints shifted by 25 ps, up to four attempts, so a stall costs one
+segment and not the run. The log and deck of each failed attempt stay in the
+run's folder as segmentN.attemptM, and the bench prints one line for each
+(stall or rejected) and their counts as stalls and rejected_segments. Any
+other ngspice error, a fourth failure of one segment, a node that ends a
+segment as NaN or outside the rails, or a decision that fails the check on
+the whole record fails the bench. A decision that went against u2 in the
+circuit would go against it at every step, so the retry does not hide a
+circuit fault; it only discards a segment whose time points put the latch on
+the wrong side. The counted bits are the checked decisions, so a bitstream
+never reaches a figure without its check. Every whole-modulator bench prints
+decisions_checked, stalls, rejected_segments, segments, cpu_s,
+cpu_s_per_cycle and points_per_cycle beside its row's figure. Each ngspice
+run takes one thread (``set num_threads=1``); ngspice evaluates the devices
+on two threads by default.
 
 Design failures
 ---------------
@@ -81,3 +90,47 @@ CPU, so the long runs use reltol 1e-3, chgtol 1e-13, vntol 50 uV and abstol
 10 pA after the header's options, with an output step of 50 ns. A cycle then
 takes about 314 time points, 212 of them in the two breakpoint windows, at
 about 6.7 ms of CPU a point with four to six runs sharing the machine.
+
+**A stall in every attempt of the power-up.** After the ready detector was
+added to the bias block, the first segment of mean400 at ss_1v08_m40 (-0.15 V)
+stalled in all four attempts, at 1.41 to 4.51 us, with "trouble with node
+xdut.xbias.vbn", and another run there met two stalls in it. At -40 C and
+1.08 V the bias core creeps on for about 2 us after the ramp (vbn from 0.02 to
+0.27 V, ready at 4.36 us), and the 31 to 50 ns steps that suit the clocked
+cycles are too coarse for that slow regeneration. The first segment now ends
+after six cycles and takes at most 5 ns a step; the same deck with that limit
+ran through. The three ss_1v08_m40 runs of mean400 then met no stall
+(``signoff sim signoff/kaoda.toml mean400 --corner ss_1v08_m40 --at
+stimulus=minus,test,plus`` at commit 301816b, schematic; about 500 s of CPU
+each).
+
+**A latch that flipped in mid-cycle.** In the same ``signoff run`` (commit
+8292b90) mean400 failed at ss_1v08_m40 with the test bitstream: 574 ns into a
+cycle, during p2 with clkc low and both latch inputs high, y went from 0 to
+1.03 V in one 2.8 ns step while nothing else moved. Run again over the same
+segment with another step limit, y held. The latch is bistable there, and a
+Newton solve that lands on its other state in one step is a numerical event,
+which the check caught as it should. A segment whose decisions fail the check
+is now run again like a stalled one, and the count is printed.
+
+**A retried stall that voided a good run.** In that run two runs that had
+each survived a stall gave no value: the bench quoted ngspice's "timestep too
+small" message in its stall line, and signoff voids a run whose output carries
+an ngspice error. The stall lines now name the failed attempt's log, which
+keeps the message, and the count stays a printed figure.
+
+**A latch carried over at the rise of p1.** In the CI run at commit 301816b,
+mean400 at tt with the test bitstream failed in segment 9 at every attempt:
+after p2 fell with u2 at -18 mV the comparator decided y = 0, and 13.6 ns
+later, as p1 rose, y went to 1.2 V in about 0.4 ns while clkc was high and
+reset_b low, so the SR latch had only one state to be in. The same segment
+with the configuration's reltol of 1e-4 (59 s of CPU for 20 cycles against
+27 s) or with breakpoints every 200 ps from 2.0 to 6.0 ns into each cycle
+(30 s) held y at 0 and gave no decision against u2, as did breakpoints every
+250 ps and every 500 ps from 2.0 to 5.0 ns (28 and 27 s, 15% and 7% more
+time points than the failing deck). The four attempts had
+all failed because the edges of p1, unlike the breakpoint windows, do not
+move with an attempt's shift. The rise of p1 now has breakpoints every 250 ps from 2.0 to 5.0 ns at every
+corner, and the last attempt at a segment takes the configuration's own
+tolerances, so a failure that the step settings all share meets other
+numerics once before the bench gives up.
