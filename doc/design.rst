@@ -191,7 +191,7 @@ Results and run time
 
 The results table is in the README, each figure with the run that made it.
 These are the CPU times of one run of each transistor bench at tt, on one
-core of this machine:
+core of this machine, each ngspice run on one thread:
 
 =====================  ===========  ==========================================
 bench                  CPU time     source
@@ -201,13 +201,15 @@ int1_loop              4.5 s        the same
 int2_loop              6.6 s        the same
 bias_startup           0.6 s        ngspice's analysis time, each ramp
 comp                   15 s         ``/usr/bin/time`` (doc/notes/comp_clkgen.rst)
-clkgen                 28 s         the same
-modulator_supply       493 s        cpu_s, three attempts, full run at 0678b84
-modulator_mean400      no full run  about 6 s a cycle at reltol 1e-4, 2.2 s at 1e-3
-modulator_sine         no full run  1,057 cycles at the same rates
+comp_offset            14 s         the same, one mismatch sample
+int1_coefficients      24 s         cpu_s, one mismatch sample, CI run at 8b478b1
+supply                 110 s        cpu_s, 62 cycles, CI run at 8b478b1
+mean400                674 s        cpu_s, 417 cycles (test bitstream), the same
+sine                   409 s        cpu_s, 273 cycles, the same
 =====================  ===========  ==========================================
 
-A whole-modulator cycle costs about 2.2 s alone and 3 to 4 s with eight runs
-sharing the machine, so one clean 433-cycle run takes 16 to 30 minutes and the
-sine about 40 to 60. That is far above the 5 and 12 CPU minutes planned, and
-every stall adds the time of the part that is run again.
+The whole-modulator figures were taken with up to sixteen runs sharing the
+eight cores, which slows each one. A mean400 cycle cost 1.47 to 1.62 s of CPU
+at the three corners in that run, with 360 to 373 time points a cycle; the
+waveform bench alone on a quieter machine took 1.66 s a cycle over its 30
+cycles, of which six are the power-up segment with its 5 ns step limit.

@@ -2,7 +2,7 @@
 
 kaoda is a second-order switched-capacitor sigma-delta modulator IP on IHP SG13G2 for the rail and current telemetry channel of a power-management chip. It samples at 1.024 MHz with an oversampling ratio of 128, so its band is 4 kHz, and full scale is ±0.6 V differential. A design-for-digital-testability (DfDT) input turns the first integrator's sampling capacitors into a one-bit digital-to-charge converter, so that the modulator's offset and gain can be measured at every power-up from digital bitstreams alone.
 
-The whole modulator is hand-written SPICE on sg13_lv devices, cap_cmim and rsil, one block a file in `cells/`.
+The whole modulator is hand-written SPICE on sg13_lv devices, cap_cmim and rsil, one block a file in `cells/`. The first integrator is also drawn (`layout/kaoda_int1.py`) and checked extracted.
 
 ```
             p1 p2 (two-phase clock)     test  tdata            y
@@ -23,47 +23,57 @@ The loop is the half-gain, full-scale-feedback loop of Boser and Wooley. int1 ke
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet, and the model is not built). The block rows come from `signoff run signoff/kaoda.toml` at commit bc60411, the run that CI makes. The whole-modulator figures come from the runs named in the last column, because those transients still stall now and then in ngspice and are kept out of `signoff run` (doc/notes/modulator.rst).
+Every figure below comes from `signoff run` in CI's own run (`.ci/run` on a clean clone with an empty HOME) at commit 8b478b1. All are from the schematic with estimated wire loads, except the last block row, which comes from the extracted layout of int1. The model, the calibration logic and its flow are not built yet, so their rows print no figure.
 
-| row | limit | tt | ss_1v08_m40 | ff_1v32_125 | run |
-| --- | --- | --- | --- | --- | --- |
-| ota1_dc_gain (dB) | ≥ 55 | 57.4 | 58.9 | 55.9 | signoff run |
-| ota1_phase_margin (deg) | ≥ 60 | 97.7 | 89.6 | 90.8 | signoff run |
-| int1_cm_phase_margin (deg) | ≥ 45 | 86.0 | 105.9 | 83.7 | signoff run |
-| ota2_phase_margin (deg) | ≥ 60 | 88.4 | 76.4 | 81.5 | signoff run |
-| int2_cm_phase_margin (deg) | ≥ 45 | 69.1 | 79.0 | 69.1 | signoff run |
-| bias_startup, 1 us / 1 ms ramp (us) | ≤ 20 | 0.89 / 0 | 1.27 / 0 | 0 / 0 | signoff run |
-| supply_current (uA) | ≤ 380 | 175.3 | | | modulator_supply at tt in the full run at commit 0678b84, third attempt |
-| mean400, +0.15 / -0.15 V / test (% of FS) | ≤ 2 | not measured | not measured | not measured | every full run stalled before its 400 counted cycles; see below |
-| sine_amplitude (% of FS) | ≤ 1 | stalled | | | the full run at commit 0678b84: three stalls, the fourth attempt stopped unfinished |
-| sndr, trim, logic and flow rows | | | | | not built yet (signoff/pending) |
+| row | limit | tt | ss_1v08_m40 | ff_1v32_125 |
+| --- | --- | --- | --- | --- |
+| ota1_dc_gain (dB) | ≥ 55 | 59.9 | 61.4 | 58.4 |
+| ota1_phase_margin (deg) | ≥ 60 | 96.1 | 76.8 | 87.8 |
+| int1_cm_phase_margin (deg) | ≥ 45 | 86.9 | 94.2 | 86.5 |
+| ota2_phase_margin (deg) | ≥ 60 | 84.8 | 75.5 | 78.9 |
+| int2_cm_phase_margin (deg) | ≥ 45 | 75.4 | 77.9 | 75.9 |
+| bias_startup, 1 us / 1 ms ramp (us) | ≤ 20 | 1.06 / 0 | 1.59 / 0 | 0 / 0 |
+| mean400 error, +0.15 V / -0.15 V / test bitstream (% of full scale) | ≤ 2 | 0 / 0 / 0 | 0.5 / 0.5 / 0 | 0.5 / 0 / 0 |
+| sine_amplitude (% of full scale) | ≤ 1 | 0.024 | | |
+| supply_current (uA) | ≤ 380 | 187.8 | | |
+| comp_offset, 3 sigma of 20 samples (mV, project row) | ±20 | ±14.8 | ±14.2 | ±16.8 |
+| ready_mismatch, 20 samples (%, project row) | ≥ 3 | 5.56 at the worst sample and corner | | |
+| int1_offset_gap, 20 samples (mV, project row) | ±0.3 | -0.016 to 0.025 over the three corners | | |
+| int1_gain_gap, 20 samples (%, project row) | ±0.1 | -0.0014 to 0.0018 over the three corners | | |
+| int1_cm_settle (mV, project row) | ≤ 10 | 4.58 | 4.76 | 5.62 |
+| clkgen_fall_delay (ns, project row) | 3 to 6 | 4.65 | 5.23 | 4.38 |
+| int1_extracted_phase_margin (deg), extracted int1 | ≥ 60 | 90.6 | 74.5 | 83.2 |
+| sndr, trim, model_agreement, logic and flow rows | | | | not built yet (signoff/pending) |
 
-The modulator converts on transistors, but no run of 400 counted cycles has finished yet. The runs at tt with the configuration's own tolerances (reltol 1e-4, on a copy of commit bc60411 whose fixture keeps only rshunt) stalled after 194 counted cycles for +0.15 V, with a mean of 0.2474 against 0.25 (0.26% of full scale), and after 86 for -0.15 V, with -0.2558 against -0.25 (0.58%). Those are partial records, not the row's figure.
+The mean400 error is |mean - ideal| of 400 counted bits, in steps of 0.5% of full scale (one bit in 400 is 0.5%); the ideal means are +0.25, -0.25 and +0.5. Every whole-modulator run checked each of its 396 to 404 decisions against u2 and met no stall and no rejected segment. The same three mean400 cases at tt with the configuration's reltol of 1e-4, half the breakpoint spacing and a 20 ns step (`make tolerance`, on the circuit and benches of commit 301816b) read 0%, 0% and 0.5%. doc/notes/modulator.rst tells how the whole-modulator runs go, and doc/design.rst the CPU time of each bench.
 
-The model, the calibration logic, the layout of int1 and the flow are not built yet. Every row that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
+kaoda_int1 is drawn and passes DRC and LVS (`signoff run signoff/kaoda_int1.toml`: SIGNOFF PASS, area 75153 um²). The configuration kaoda.toml still simulates int1 as its schematic in this run. `make crossings` has not been run on the present cells yet (signoff/pending), so doc/crossings.rst is not committed.
 
 ## Tools
 
-The project needs these tools on the machine, where the `chip` image puts them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (installed by `.ci/run`), GNU make, and `signoff`, the sign-off command. `signoff` runs every bench of `signoff/kaoda.toml` at the corners of the locked limits in `signoff/kaoda.limits.toml` and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
+The project needs these tools on the machine, where the `chip` image puts them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (installed by `.ci/run`), KLayout's Python module in `$PYTHON_EXE` for the layout script, GNU make and patch, and `signoff`, the sign-off command. `signoff` runs every bench of a configuration in `signoff/` at the corners of its locked limits (`signoff/kaoda.limits.toml`, `signoff/kaoda_int1.limits.toml`), runs DRC, LVS and extraction on drawn cells, and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make test` | the test command: builds (elaborates every cell with the kit's models), runs the Python tests, then `signoff run` on each configuration in `signoff/` |
-| `make tt` | the main job at the typical corner: the whole modulator on transistors converting +0.15 V, -0.15 V and the half-scale test bitstream for 400 counted cycles (bench modulator_mean400) |
-| `make modulator` | the whole-modulator transients at every corner (modulator_mean400, modulator_sine and modulator_supply), about an hour on 8 cores |
+| `make test` | the test command: builds (elaborates every cell with the kit's models and draws int1), runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make tt` | the main job at the typical corner: the whole modulator on transistors converting +0.15 V, -0.15 V and the half-scale test bitstream for 400 counted cycles (bench mean400) |
+| `make layout` | draws int1 into build/gds/kaoda_int1.gds and writes the schematics that LVS compares with it |
+| `make tolerance` | once: the whole-modulator rows and int1's coefficients at tt again with tighter tolerances |
+| `make crossings` | once: each block's shortest bench at the crossings beyond the sign-off corners, tabled in doc/crossings.rst |
 | `make plots` | the datasheet plots in doc/plots from the waveform and int1_loop benches at tt |
 
-`.ci/run` installs what CI needs and runs `make test`, which took about 5 minutes on 8 cores in the run above.
+`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit 8b478b1 it took 32 minutes on this machine's 8 cores while other simulations shared them (the sign-off of kaoda.toml alone 1,898 s); the nine mean400 runs took 612 to 674 s of CPU each, 1.47 to 1.62 s a cycle.
 
 ## Repository
 
 | folder | contents |
 | --- | --- |
 | cells | one SPICE subcircuit a block, and the modulator top `kaoda_mod` |
-| benches | ngspice decks, and the fixture that the whole-modulator benches share |
-| kaoda | the Python package: bitstream measurements and the whole-modulator command benches |
+| layout | the klayout.db script that draws kaoda_int1 |
+| benches | ngspice decks, the fixtures that the whole-modulator and int1 command benches share, and the crossings configuration |
+| kaoda | the Python package: bitstream measurements, the whole-modulator and int1 command benches, and the OTA saturation check |
 | tests | Python tests, and in tests/faults the planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design description, design review, block notes |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | design description, design review, crossings table, block notes and plots |
