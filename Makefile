@@ -5,11 +5,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all build netlist pytest signoff test tt tolerance crossings plots clean
+.PHONY: all build netlist extracted pytest signoff test tt tolerance crossings plots clean
 
 all: build
 
-build: netlist layout
+build: netlist layout extracted
 
 # every cell parses and elaborates with the kit's models
 netlist: build/netlist/ok
@@ -39,13 +39,18 @@ tt:
 
 # once: the whole-modulator rows and int1's coefficients (four mismatch
 # samples) at tt again at the configuration's own reltol, with half the
-# breakpoint spacing and a smaller step
+# breakpoint spacing and a smaller step. The figures are read from the logs;
+# signoff sim exits 1 for mean400 while model_agreement has no model figure,
+# so each command runs whatever the one before it returned.
 tolerance:
-	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
-		--at stimulus=plus,minus,test --out build/signoff/tight_mean400
-	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt --out build/signoff/tight
+	mkdir -p build
+	-KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
+		--at stimulus=plus,minus,test --out build/signoff/tight_mean400 > build/tight_mean400.log 2>&1 & \
+	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt \
+		--out build/signoff/tight > build/tight.log 2>&1 & \
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml int1_coefficients --corner tt --samples 4 \
-		--out build/signoff/tight_int1
+		--out build/signoff/tight_int1 > build/tight_int1.log 2>&1 & wait
+	cat build/tight_mean400.log build/tight.log build/tight_int1.log
 
 # once: each block's shortest bench at the crossings beyond the sign-off
 # corners, tabled in doc/crossings.rst
@@ -79,3 +84,13 @@ build/gds/kaoda_int1.gds: layout/kaoda_int1.py
 build/gds/%_drawn.spice: cells/%.spice
 	mkdir -p build/gds
 	grep -v '^cw_' $< > $@
+
+# the drawn int1 as signoff/kaoda.toml simulates it: signoff's own Magic
+# extraction, with the fingers that it splits merged again (kaoda/reduce.py)
+extracted: build/extracted/kaoda_int1_reduced.spice
+
+build/extracted/kaoda_int1_reduced.spice: build/gds/kaoda_int1.gds build/gds/kaoda_int1_drawn.spice \
+		build/gds/kaoda_ota_drawn.spice kaoda/reduce.py signoff/kaoda_int1.toml
+	signoff extract signoff/kaoda_int1.toml kaoda_int1
+	$(PYTHON) -m kaoda.reduce build/extracted/kaoda_int1.spice > $@.part
+	mv $@.part $@

@@ -122,11 +122,14 @@ move together. The two summing nodes see 42 fF between them, which is why the
 array buses put them at opposite ends and the bank puts bias nets between
 their spines.
 
-The locked row int1_extracted_phase_margin is not measured by ``signoff run``
-yet (see the failures below). A copy of ``benches/int1_loop.sp`` whose OTA
-saturation check reads int2's OTA in place of int1's (not committed) gives
-these figures on the extracted int1 of commit 2d75a14, against the schematic
-with its estimated loads (int1 of commit 1c670b4 with the same OTA):
+The locked row int1_extracted_phase_margin is measured by ``signoff run
+signoff/kaoda_int1.toml``: 90.6, 74.5 and 83.2 deg at tt, ss_1v08_m40 and
+ff_1v32_125 in CI's run at commit 8b478b1, with SIGNOFF PASS. Before the bench could run on the
+extracted int1 (see the failures below), a copy of ``benches/int1_loop.sp``
+whose OTA saturation check read int2's OTA in place of int1's (not committed)
+gave these figures on the extracted int1 of commit 2d75a14, against the
+schematic with its estimated loads (int1 of commit 1c670b4 with the same
+OTA):
 
 =============  ======================  =====================  =====================
 corner         phase_margin_deg        unity_gain_mhz         hold_phase_margin_deg
@@ -167,8 +170,23 @@ Failures met
   estimated loads are gone from kaoda_int1.spice. Note that with
   ``--schematic`` this configuration also gives int2 the OTA without its
   loads, since ngspice keeps the first definition of kaoda_ota.
-- int1_loop gives no value on the extracted int1. Its saturation check reads
+- int1_loop gave no value on the extracted int1. Its saturation check read
   ``@n.xint1.xota.xm1.nsg13_lv_pmos[vds]`` and the like, and the extracted
-  netlist is flat with its devices renumbered, so ngspice stops at the first
-  probe and signoff voids the run. The bench needs a check that holds on an
-  extracted int1 before the row can pass.
+  netlist is flat with its devices renumbered and split into fingers, so
+  ngspice stopped at the first probe and signoff voided the run. The loop and
+  gain benches now dump every MOSFET's vds and vdsat (``show n : vds vdss``),
+  and their post, ``kaoda/saturation.py``, finds each OTA device's fingers by
+  their gate and source/drain nets and checks every finger. On the extracted
+  int1 it checks 193 fingers of the 14 devices, and the smallest margin is
+  the same 32 mV (xm8) as on the schematic.
+- The whole modulator with the extracted int1 cost 3.97 s of CPU a cycle
+  against 1.66 s with the schematic (waveform bench at tt, 30 cycles, with
+  other runs sharing the machine), because Magic extracts every finger as a
+  device of its own: 321 MOSFETs in int1 where the schematic has 66. With
+  ``parasitics = "c"`` the fingers of one device share all four nets and are
+  exactly in parallel, so ``make extracted`` runs ``signoff extract`` and
+  merges them again (``kaoda/reduce.py``: widths and finger counts summed,
+  junction areas and perimeters summed on the net each one touches, every
+  wiring capacitance kept). signoff/kaoda.toml simulates that netlist, which
+  costs 1.64 s a cycle in the same bench, and signoff/kaoda_int1.toml keeps
+  Magic's own, finger by finger.
