@@ -136,7 +136,8 @@ the three corners. Each finding has its fix and the run that covers it.
      - every whole-modulator bench (mean400, sine, supply, waveform) fails on
        a decision against u2 of more than 5 mV and prints the decisions
        checked and the stalls met; ``make tolerance`` reruns the rows at tt
-       with tighter tolerances
+       with tighter tolerances, and at commit 8b478b1 they held (mean400 0,
+       0 and 0%, sine 0.030%, doc/notes/modulator.rst)
    * - C2
      - The OTA's cascode biases (xm15 to xm18) put the folding node at
        0.168 V at ss_1v08_m40 and 0.325 V at ff_1v32_125. At ff the output

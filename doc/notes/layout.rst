@@ -144,6 +144,42 @@ The extraction adds capacitance only, and the operating point of the
 extracted int1 in that bench matches the schematic's within 1 uV (cmc - vbn
 at tt).
 
+The drawn int1 in the whole design
+----------------------------------
+
+From commit 5f688b2 signoff/kaoda.toml simulates the drawn int1 in every
+bench: signoff's Magic extraction with its wiring capacitance, with the
+fingers merged again by ``kaoda/reduce.py`` (see the failures below). CI's run
+at that commit, against CI's run at 8b478b1 with the schematic and its
+estimated loads:
+
+==========================  ======================  ======================  ======================
+figure                      tt                      ss_1v08_m40             ff_1v32_125
+                            drawn / schematic       drawn / schematic       drawn / schematic
+==========================  ======================  ======================  ======================
+phase_margin_deg            91.7 / 96.1             74.7 / 76.8             84.2 / 87.8
+cm_phase_margin_deg         87.1 / 86.9             98.1 / 94.2             86.7 / 86.5
+dc_gain_db                  59.9 / 59.9             61.4 / 61.4             58.4 / 58.4
+int1_cm_settle (mV)         4.84 / 4.58             5.28 / 4.76             5.25 / 5.62
+int1_offset_gap (mV)        -0.143..-0.109 / *      -0.133..-0.079 / *      -0.173..-0.155 / *
+int1_gain_gap (%)           0.026..0.028 / *        0.023..0.026 / *        0.029..0.030 / *
+==========================  ======================  ======================  ======================
+
+\* On the schematic the 60 samples of the three corners together gave
+-0.016 to 0.025 mV and -0.0014 to 0.0018 %.
+
+The phase margins with the merged netlist lie within 1.1 deg of those on
+Magic's netlist finger by finger (90.6, 74.5 and 83.2 deg in
+signoff/kaoda_int1.toml, same run), which is what merging exactly parallel
+fingers should give. The DC gain does not see capacitance. The gaps between
+the test mode and normal mode moved: the drawn test switches and their
+control lines couple to the sampling nodes otherwise than the input switches
+do, so the test mode now reads about 0.13 mV more negative and its input
+coefficient about 0.027% higher than normal mode, at every sample. Both stay
+well inside their rows (±0.3 mV and ±0.1%), but they are the part of the
+offset and gain that calibration cannot remove, and the model of the next
+part takes them from these runs.
+
 Failures met
 ------------
 

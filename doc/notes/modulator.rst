@@ -85,11 +85,41 @@ stalled at the same time point with steps of 50, 42.5 and 35 ns, because the
 breakpoints, not the step, set the time points there. Each attempt therefore
 shifts the breakpoints as well.
 
-**Run time.** At the configuration's reltol of 1e-4 a cycle costs about 6 s of
-CPU, so the long runs use reltol 1e-3, chgtol 1e-13, vntol 50 uV and abstol
-10 pA after the header's options, with an output step of 50 ns. A cycle then
-takes about 314 time points, 212 of them in the two breakpoint windows, at
-about 6.7 ms of CPU a point with four to six runs sharing the machine.
+**Run time.** At the configuration's reltol of 1e-4 a cycle costs two to three
+times the CPU, so the long runs use reltol 1e-3, chgtol 1e-13, vntol 50 uV and
+abstol 10 pA after the header's options, with an output step of 50 ns. In
+CI's run at commit 8b478b1 a mean400 cycle took 360 to 373 time points and
+1.47 to 1.62 s of CPU at the three corners, with up to sixteen runs sharing
+the eight cores. ngspice evaluates the devices on two threads unless told
+otherwise, which cost about a third more CPU for the same run (12.5 s
+against 9.3 s for seven cycles); every run now takes one.
+
+Tolerances tightened
+--------------------
+
+``make tolerance`` runs the whole-modulator rows and int1_coefficients at tt
+with the configuration's reltol of 1e-4 (no long-run options), breakpoints
+every 50 ps in place of 100 ps and output steps of 20 to 11 ns. Against the
+normal settings (schematic, tt):
+
+=====================  =====================  ==========================  =====================
+figure                 normal                 tight                       tight run's commit
+=====================  =====================  ==========================  =====================
+mean400 +0.15 V        0 % (mean 0.25)        0 % (mean 0.25)             8b478b1
+mean400 -0.15 V        0 % (mean -0.25)       0 % (mean -0.25)            8b478b1
+mean400 test           0 % (mean 0.5)         0 % (mean 0.5)              8b478b1
+sine_amplitude         0.0243 %               0.0298 %                    8b478b1
+supply_current         187.83 uA              187.78 uA                   8b478b1
+int1_offset_gap        -0.0165 to 0.0152 mV   -0.0165 to 0.0168 mV        8b478b1
+int1_gain_gap          -0.0014 to 0.0018 %    -0.0014 to 0.0005 %         8b478b1
+=====================  =====================  ==========================  =====================
+
+The normal figures are CI's run at 8b478b1; int1's gaps are over mismatch
+samples 1 to 4 in both. The tight mean400 runs took 4.13 to 4.15 s of CPU a
+cycle with about 920 time points, and the tight sine 4.09 s a cycle. Every
+tight run checked all its decisions and met no stall. An earlier set of tight
+mean400 runs at commit 301816b (the comparator's small input pair, no window
+at p1's rise) read 0, 0 and 0.5 % (mean 0.495 for the test bitstream).
 
 **A stall in every attempt of the power-up.** After the ready detector was
 added to the bias block, the first segment of mean400 at ss_1v08_m40 (-0.15 V)
@@ -134,3 +164,13 @@ move with an attempt's shift. The rise of p1 now has breakpoints every 250 ps fr
 corner, and the last attempt at a segment takes the configuration's own
 tolerances, so a failure that the step settings all share meets other
 numerics once before the bench gives up.
+
+**Segments run again with the drawn int1.** In CI's run at commit 5f688b2,
+with int1 extracted, mean400 at ss_1v08_m40 with +0.15 V ran three segments
+again: once y rose to 1.1 V and twice to about 0.55 V in mid-cycle, which the
+segment check caught; the second attempt at one segment and the third at the
+other held, and the run read 0.245 (0.5% of full scale). That run cost 2.04 s
+of CPU a cycle against 1.56 to 1.64 s for the other eight. The other eight
+runs and the sine met no rejected segment. Where in the cycle y moved is not
+known yet, because a failed attempt keeps its deck and log but not its
+waveform.

@@ -23,31 +23,31 @@ The loop is the half-gain, full-scale-feedback loop of Boser and Wooley. int1 ke
 
 ## Results
 
-Every figure below comes from `signoff run` in CI's own run (`.ci/run` on a clean clone with an empty HOME) at commit 8b478b1. All are from the schematic with estimated wire loads, except the last block row, which comes from the extracted layout of int1. The model, the calibration logic and its flow are not built yet, so their rows print no figure.
+Every figure below comes from `signoff run` in CI's own run (`.ci/run` on a clean clone with an empty HOME) at commit 5f688b2. int1 is simulated as its extracted layout in every bench of that run (signoff's Magic extraction with wiring capacitance, its split fingers merged again by `kaoda/reduce.py`), and the other blocks as schematics with estimated wire loads. The model, the calibration logic and its flow are not built yet, so their rows print no figure.
 
 | row | limit | tt | ss_1v08_m40 | ff_1v32_125 |
 | --- | --- | --- | --- | --- |
-| ota1_dc_gain (dB) | ≥ 55 | 59.9 | 61.4 | 58.4 |
-| ota1_phase_margin (deg) | ≥ 60 | 96.1 | 76.8 | 87.8 |
-| int1_cm_phase_margin (deg) | ≥ 45 | 86.9 | 94.2 | 86.5 |
+| ota1_dc_gain (dB), extracted int1 | ≥ 55 | 59.9 | 61.4 | 58.4 |
+| ota1_phase_margin (deg), extracted int1 | ≥ 60 | 91.7 | 74.7 | 84.2 |
+| int1_cm_phase_margin (deg), extracted int1 | ≥ 45 | 87.1 | 98.1 | 86.7 |
 | ota2_phase_margin (deg) | ≥ 60 | 84.8 | 75.5 | 78.9 |
 | int2_cm_phase_margin (deg) | ≥ 45 | 75.4 | 77.9 | 75.9 |
 | bias_startup, 1 us / 1 ms ramp (us) | ≤ 20 | 1.06 / 0 | 1.59 / 0 | 0 / 0 |
-| mean400 error, +0.15 V / -0.15 V / test bitstream (% of full scale) | ≤ 2 | 0 / 0 / 0 | 0.5 / 0.5 / 0 | 0.5 / 0 / 0 |
-| sine_amplitude (% of full scale) | ≤ 1 | 0.024 | | |
-| supply_current (uA) | ≤ 380 | 187.8 | | |
-| comp_offset, 3 sigma of 20 samples (mV, project row) | ±20 | ±14.8 | ±14.2 | ±16.8 |
-| ready_mismatch, 20 samples (%, project row) | ≥ 3 | 5.56 at the worst sample and corner | | |
-| int1_offset_gap, 20 samples (mV, project row) | ±0.3 | -0.016 to 0.025 over the three corners | | |
-| int1_gain_gap, 20 samples (%, project row) | ±0.1 | -0.0014 to 0.0018 over the three corners | | |
-| int1_cm_settle (mV, project row) | ≤ 10 | 4.58 | 4.76 | 5.62 |
+| mean400 error, +0.15 V / -0.15 V / test bitstream (% of full scale) | ≤ 2 | 0 / 0 / 0.5 | 0.5 / 0.5 / 0 | 0.5 / 0 / 0 |
+| sine_amplitude (% of full scale) | ≤ 1 | 0.046 | | |
+| supply_current (uA) | ≤ 380 | 188.0 | | |
+| comp_offset, mean ± 3 sigma of 20 samples (mV, project row) | ±20 | -14.2 to 14.8 | -13.2 to 14.2 | -16.8 to 15.6 |
+| ready_mismatch, lowest of 20 samples and two ramps (%, project row) | ≥ 3 | 7.17 | 6.31 | 5.56 |
+| int1_offset_gap, 20 samples (mV, project row) | ±0.3 | -0.143 to -0.109 | -0.133 to -0.079 | -0.173 to -0.155 |
+| int1_gain_gap, 20 samples (%, project row) | ±0.1 | 0.026 to 0.028 | 0.023 to 0.026 | 0.029 to 0.030 |
+| int1_cm_settle (mV, project row) | ≤ 10 | 4.84 | 5.28 | 5.25 |
 | clkgen_fall_delay (ns, project row) | 3 to 6 | 4.65 | 5.23 | 4.38 |
-| int1_extracted_phase_margin (deg), extracted int1 | ≥ 60 | 90.6 | 74.5 | 83.2 |
+| int1_extracted_phase_margin (deg), `signoff/kaoda_int1.toml` | ≥ 60 | 90.6 | 74.5 | 83.2 |
 | sndr, trim, model_agreement, logic and flow rows | | | | not built yet (signoff/pending) |
 
-The mean400 error is |mean - ideal| of 400 counted bits, in steps of 0.5% of full scale (one bit in 400 is 0.5%); the ideal means are +0.25, -0.25 and +0.5. Every whole-modulator run checked each of its 396 to 404 decisions against u2 and met no stall and no rejected segment. The same three mean400 cases at tt with the configuration's reltol of 1e-4, half the breakpoint spacing and a 20 ns step (`make tolerance`, on the circuit and benches of commit 301816b) read 0%, 0% and 0.5%. doc/notes/modulator.rst tells how the whole-modulator runs go, and doc/design.rst the CPU time of each bench.
+The mean400 error is |mean - ideal| of 400 counted bits, in steps of 0.5% of full scale (one bit in 400); the ideal means are +0.25, -0.25 and +0.5. Every whole-modulator run checked each of its 397 to 404 decisions against u2 and met no stall; one run (ss_1v08_m40, +0.15 V) ran three segments again after y left its level in mid-cycle, which the check caught (doc/notes/modulator.rst). The same three mean400 cases at tt with the configuration's reltol of 1e-4, half the breakpoint spacing and a 20 ns step (`make tolerance` at commit 8b478b1, int1 as schematic) read 0%, 0% and 0%, and the sine 0.030%. The drawn int1 moves the test-mode offset against normal mode by about -0.13 mV and the input coefficient by about +0.027% against the schematic's ±0.02 mV and ±0.002% (doc/notes/layout.rst); both stay inside their rows.
 
-kaoda_int1 is drawn and passes DRC and LVS (`signoff run signoff/kaoda_int1.toml`: SIGNOFF PASS, area 75153 um²). The configuration kaoda.toml still simulates int1 as its schematic in this run. `make crossings` has not been run on the present cells yet (signoff/pending), so doc/crossings.rst is not committed.
+kaoda_int1 is drawn and passes DRC and LVS (`signoff run signoff/kaoda_int1.toml`: SIGNOFF PASS, area 75153 um², its locked row on Magic's extraction finger by finger). `make crossings` ran the block benches at the five crossings beyond the corners (doc/crossings.rst, schematic); its three misses stand in signoff/pending.
 
 ## Tools
 
@@ -64,7 +64,7 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 | `make crossings` | once: each block's shortest bench at the crossings beyond the sign-off corners, tabled in doc/crossings.rst |
 | `make plots` | the datasheet plots in doc/plots from the waveform and int1_loop benches at tt |
 
-`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit 8b478b1 it took 32 minutes on this machine's 8 cores while other simulations shared them (the sign-off of kaoda.toml alone 1,898 s); the nine mean400 runs took 612 to 674 s of CPU each, 1.47 to 1.62 s a cycle.
+`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit 5f688b2 it took 23 minutes on this machine's 8 cores, with other simulations sharing them for the first ten, and 9,524 s of CPU (159 CPU minutes, over the 150 aimed at); the nine mean400 runs took 651 to 849 s of CPU each, 1.56 to 1.64 s a cycle and 2.04 s in the run that repeated three segments.
 
 ## Repository
 
