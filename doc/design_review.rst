@@ -197,3 +197,127 @@ the three corners. Each finding has its fix and the run that covers it.
        ff_1v32_125, schematic, commit 8292b90). The lowest, 51.4 deg, is
        stable with a few percent of overshoot, and the held output has 474 ns
        to settle against a unity-gain frequency above 40 MHz
+
+Review of the logic's sequences
+-------------------------------
+
+Before the logic is written, a reviewer who saw only the specification and
+the plan worked its sequences through cycle by cycle, by hand and with short
+scripts of the ideal loop and of a wrapping sinc3. The plan's run length
+(49,602 cycles, 48.4 ms), the word scaling, the 23-bit decimator and the
+count error of the ideal loop (at most 1.5 counts on offset_word and 2.0 on
+gain_word, against 3) held. The findings below are marked as shown by
+arithmetic or as judgement where the plan is silent. Each is covered by a case
+of the logic bench or the reset test, which are pending with
+``kaoda_digital``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With a zero input and the release on a decimation boundary, the two
+       outputs after test is released read -0.414 and -0.080 of full scale,
+       because the 382-tap window still holds the -1/2 level; the reciprocal
+       is not ready for up to 28 cycles (arithmetic; R2 found the same).
+     - serious
+     - dout_valid only for outputs at least 392 cycles after the release and
+       after the divider has finished.
+     - logic bench, DC input, every valid output checked after cal_done,
+       the release moved through all 128 decimation phases
+   * - L2
+     - ready falling for 1000 cycles inside the Np window, with y stuck at 0
+       meanwhile, gives gain_word 7442 and dout 10.1% high, and cal_done
+       still rises (arithmetic on an assumed y).
+     - serious
+     - A low synchronized ready in any calibration state drops test, keeps
+       cal_done and dout_valid low and the old words, and restarts from the
+       wait for ready.
+     - logic bench, ready dropped for 1000 cycles in the settle wait and in
+       each count window
+   * - L3
+     - ready high for 10 cycles, low for about 4000, then high: a settle
+       counter that does not restart starts test 3678 cycles early, and
+       offset_word reads about -1839 counts with y stuck at 0.
+     - serious
+     - The 256-cycle counter clears whenever the synchronized ready is low.
+     - logic bench with that glitch; test rises exactly 258 cycles after
+       the last rise of ready
+   * - L4
+     - With y stuck at 0 gain_word is 0 and the divider divides by zero; a
+       reversed tdata gives Np - Nn = -8192, which a 15-bit unsigned word
+       reads as 24576. Np - Nn spans -16384 to 16384.
+     - serious
+     - Np - Nn as a 16-bit signed value, accepted only from 4096 to 16383;
+       outside, the reciprocal stays at unity and a cal_error output is set.
+     - logic bench with y stuck at 0, stuck at 1 and a reversed model
+   * - L5
+     - The reciprocal of 8192 is 16384 in units of 2^-14, so a plain 14-bit
+       fraction wraps to 0; gain_word 4096 needs 16 bits.
+     - minor
+     - floor(2^27/gain_word) as a 16-bit unsigned value, 2 integer and 14
+       fractional bits, from a 16-step divider.
+     - logic bench, gain_word 4096, 8191, 8192, 8193 and 16383 against exact
+       division
+   * - L6
+     - +2^21 from the decimator with offset_word -8192 gives 2^22, which
+       wraps in a 23-bit subtractor.
+     - minor
+     - Subtract in 24 bits, multiply into 40 bits, shift by 14, then
+       saturate to 24 bits.
+     - logic bench at both ends of full scale with extreme words
+   * - L7
+     - With y stuck at 1 a 14-bit ones counter wraps 16384 to 0 and
+       offset_word reads -8192.
+     - minor
+     - 15-bit ones counters.
+     - stuck-at-1 case of the logic bench
+   * - L8
+     - A 22-bit decimator wraps +2^21 to -2^21, which a run of 400 ones shows
+       in only 20 of the 128 decimation phases.
+     - minor
+     - 23-bit registers throughout; runs of 512 ones and 512 zeros.
+     - logic bench at several decimation phases
+   * - L9
+     - After cal_start with cal_done high, dout carries the test stimulus,
+       flagged valid, for 48.4 ms, and the words can pair a new offset with
+       an old gain (judgement).
+     - serious
+     - cal_done and dout_valid drop as test rises; the words and the
+       reciprocal load together at the end of the run.
+     - logic bench, cal_start during conversion
+   * - L10
+     - A 500 ns cal_start pulse is seen about half the time; held high it
+       restarts the run every 49,344 cycles.
+     - minor
+     - Synchronizer and rising-edge detect, two cycles minimum width,
+       ignored during a run.
+     - logic bench, pulses while idle, in each window, held high and short
+   * - L11
+     - With a synchronous reset and the clock stopped, every output is
+       unknown until the first edge, and a decimator without reset never
+       clears.
+     - minor
+     - Asynchronous assertion, synchronized release, every register reset,
+       the reciprocal at unity.
+     - reset test from time 0 with the clock stopped
+   * - L12
+     - The plan ties tdata = 1 to no sign, so a reversed decode in the clock
+       generator looks like the planted swap of counts (judgement).
+     - minor
+     - tdata = 1 charges Cs1 like inp above inn, and y = 1 is a positive
+       decision; L4 then flags a reversal.
+     - mean400 with the test bitstream already checks the sign of the mean
+       (+0.5); the reversed case of the logic bench
+   * - L13
+     - The N0 count opens 320 cycles after ready, which can be inside a slow
+       supply ramp (judgement; R3 found the same).
+     - minor
+     - rst_n is held until vdd, vddd and the reference are in range
+       (doc/design.rst, Integration), as for R3.
+     - bias_startup prints when ready rises in the 1 ms ramp
