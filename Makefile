@@ -5,11 +5,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all build netlist extracted pytest signoff test tt tolerance crossings plots clean
+.PHONY: all build netlist extracted model pytest signoff test tt tolerance crossings plots clean
 
 all: build
 
-build: netlist layout extracted
+build: netlist layout extracted model
 
 # every cell parses and elaborates with the kit's models
 netlist: build/netlist/ok
@@ -22,6 +22,16 @@ build/netlist/ok: $(CELLS) benches/netlist_check.sp
 		grep -Ei 'error|fatal|unknown subckt|could not find|too (few|many)' build/netlist/check.log; exit 1; fi
 	grep -q 'netlist elaborated' build/netlist/check.log
 	touch $@
+
+# The real-number model in its Verilator testbench. Leave out -march flags:
+# fused multiply-adds would break the bit-for-bit check against kaoda.model.
+MODEL_SOURCES := model/kaoda_model_pkg.sv model/kaoda_model.sv tb/kaoda_model_tb.sv
+
+model: build/model/kaoda_model_tb
+
+build/model/kaoda_model_tb: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary -j 2 -Wall --top-module kaoda_model_tb --Mdir build/model -o kaoda_model_tb $(MODEL_SOURCES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,275 @@
+Real-number model notes
+=======================
+
+``kaoda_model`` (``model/kaoda_model.sv``) is the modulator as a fully
+settled linear model with noise, in the form of Section 3 of "A Fully-Settled
+Linear Behavior Plus Noise Model for Evaluating the Digital Stimuli of the
+Design-for-Digital-Testability Σ-Δ Modulators". We assume that both
+integrators settle completely in every phase, so each one is a difference
+equation that takes one step per clock, at 1.024 MHz. Slew rate, bandwidth
+and anything else that depends on the signal are left out. What remains is
+what the calibration sees: leakage from finite OTA gain, the input and DAC
+coefficients, the offsets of both modes, the output swing, and the noise.
+
+Equations
+---------
+
+Every voltage in the model is differential, in volts. int1 holds 0.3·u1 and
+int2 holds 0.6·u2, where u1 and u2 are the states of the half-gain loop in
+doc/design.rst. On each rising clock edge, with y the decision from the
+previous edge (+1 or -1) and r the reference of this cycle,
+
+.. code-block:: text
+
+   s1       = x + int1_offset                           normal mode
+            = (tdata ? +r : -r) + int1_test_offset      test mode
+   b1       = int1_input_gain  or  int1_test_gain
+
+   int1'    = (1 - int1_leakage) int1
+              + b1 (s1 + n_cs1)
+              - int1_dac_gain (y r + n_cr1)
+              + (b1 + int1_dac_gain) (n_sum1 + n_ota1 + f1)
+
+   int2'    = (1 - int2_leakage) int2
+              + int2_input_gain (int1 + int2_offset + n_cs2)
+              - int2_dac_gain (y r + n_cr2)
+              + (int2_input_gain + int2_dac_gain) (n_sum2 + n_ota2 + f2)
+
+   int1, int2 = int1', int2' clipped to ±int1_clip and ±int2_clip
+   y'       = 1 when int2 + comp_offset >= 0
+
+int2 takes int1 from before the step, because int2 samples int1 in p1 while
+int1 holds. With the ideal values (input and DAC gains of 1/4 for int1, 1 and
+1/2 for int2, r = 0.6 V) these are exactly u1[n+1] = u1[n] + (x - y)/2 and
+u2[n+1] = u2[n] + (u1 - y)/2. For example, +0.15 V at the input with y = 1
+moves int1 by (0.15 - 0.6)/4 = -0.1125 V in the first cycle, as on the
+transistors.
+
+The offsets are referred to the integrator's own input, so int1_offset is the
+int1_coefficients bench's offset_normal_mv (in volts here) and
+int1_test_offset its offset_test_mv. The OTA's own offset Vos shows up there
+as (Cs1 + Cr1)/Cs1 · Vos. The same bench's gain errors give the input
+coefficients against the DAC's, so int1_input_gain is int1_dac_gain times
+(1 + gain_normal_error_pct/100), and int1_test_gain likewise. ``kaoda.model.finite_gain`` turns an OTA's DC
+gain and the capacitors into the leakage and coefficients by the charge
+balance of Section 3.1.1 of the same paper. At 55 dB int1 leaks 8.9e-4 of its
+output a cycle and int2 2.7e-3. The common scaling of the input and DAC
+coefficients cancels in the loop, so the gain error comes from the leakage
+alone and is close to 1/A.
+
+Noise
+-----
+
+Every noise source is a uniform sequence R(n) in [-1, 1), whose power is 1/3,
+scaled by sqrt(3P) for a power P. Each source has its own random stream
+(splitmix64), started from the seed and the source's number, so switching one
+source on or off leaves the others' sequences unchanged, and a given seed
+always gives the same run.
+
+==============  ==============================================  ==================================
+source          power P                                         enters as
+==============  ==============================================  ==================================
+n_cs1, n_cs2    2kT/Cs, Cs a side                               Cs samples the input in p1
+n_cr1, n_cr2    2kT/Cr                                          Cr samples the reference in p1
+n_sum1, n_sum2  2kT/(Cs + Cr)                                   both sample vcm in p2
+n_ota1, n_ota2  int1_ota_noise, int2_ota_noise                  OTA input, per sample
+f1, f2          density int1_flicker/f, int2_flicker/f          OTA input
+reference       reference_noise                                 r = reference + noise, shared by
+                                                                both DACs and the test mode
+==============  ==============================================  ==================================
+
+The factor 2 in kT/C is there because both sides of the differential
+capacitor sample their own noise. Adding the four kT/C terms of int1 and
+referring them to the input gives 4kT(Cs1 + Cr1)/Cs1², which is 8kT/Cs1 for
+Cs1 = Cr1 and 8kT/(Cs1·OSR) in the band. vcm noise is common mode and is not
+modelled.
+
+Flicker noise is not integrated white noise, which would fall as 1/f².
+Instead a bank of 21 first-order low-pass sections, three a decade from
+0.1 Hz to 464 kHz, each with its own white source, adds up to 1/f. A section
+with its corner at f_k is fed with a density of (2/π)(ln 10/3)/f_k times the
+1 Hz density, and the sum is then within 0.2 dB of 1/f from 1 Hz to 4 kHz.
+Each section starts from a random value of its stationary spread, so the
+slow sections act as a drifting offset from the first cycle on.
+
+Parameters
+----------
+
+The model reads its parameters at time zero from the file named by
+``+model_parameters=FILE``, one name and one number a line, with ``#``
+starting a comment. A name that the model does not know, a second setting of
+one name, a word that is not a whole number, a value out of its range or a
+file that cannot be opened stops the run with $fatal. Names that the file
+leaves out keep their ideal values, and without the plusarg the model is
+ideal and silent. The model prints every value that it uses at the start of
+the run.
+
+===================  ==========  ======  ================================================
+name                 ideal       unit    meaning
+===================  ==========  ======  ================================================
+reference            0.6         V       refp - refn
+reference_noise      0           V²      reference noise power, per sample
+temperature          27          °C      for kT/C
+ktc_noise            0                   1 adds the kT/C noise of every sampling event
+seed                 1                   whole number that starts every random stream
+comp_offset          0           V       added to int2 at the comparator
+int1_leakage         0                   fraction of int1 lost each cycle
+int1_input_gain      0.25                Cs1/Cf1 in normal mode
+int1_test_gain       0.25                Cs1/Cf1 in the test mode
+int1_dac_gain        0.25                Cr1/Cf1
+int1_offset          0           V       offset at int1's input, normal mode
+int1_test_offset     0           V       offset at int1's input, test mode
+int1_clip            1e9         V       output limit, ±
+int1_cs, int1_cr     2e-12       F       a side, for kT/C only
+int1_ota_noise       0           V²      OTA thermal noise at its input, per sample
+int1_flicker         0           V²      OTA flicker density at 1 Hz (V²/Hz times Hz)
+int2_leakage         0                   fraction of int2 lost each cycle
+int2_input_gain      1                   Cs2/Cf2
+int2_dac_gain        0.5                 Cr2/Cf2
+int2_offset          0           V       offset at int2's input
+int2_clip            1e9         V       output limit, ±
+int2_cs, int2_cr     0.5e-12,    F       a side, for kT/C only
+                     0.25e-12
+int2_ota_noise       0           V²      as for int1
+int2_flicker         0           V²      as for int1
+===================  ==========  ======  ================================================
+
+The default clip of 1e9 V means no clip. The leakages must be under 1, the
+capacitors, clips and reference above 0, ktc_noise 0 or 1, and every other
+value except the offsets and the temperature 0 or more.
+
+Ports and testbench
+-------------------
+
+=======  =====  =========================================================
+port     dir    description
+=======  =====  =========================================================
+clock    in     one step on each rising edge (the rising edge of p2)
+x        in     real, input in volts differential, sampled at the edge
+test     in     1 selects the test mode of int1
+tdata    in     test bitstream, sampled at the edge
+y        out    the comparator's decision, updated at the edge
+=======  =====  =========================================================
+
+``tb/kaoda_model_tb.sv`` drives the model as the logic would, with x and
+tdata changed on the same edge for the next cycle. ``make model`` builds it
+with Verilator into ``build/model/kaoda_model_tb``, which takes these
+plusargs:
+
+====================  ========================================================
+plusarg               meaning
+====================  ========================================================
++cycles=N             cycles to run (required)
++bits=FILE            y of every cycle as one line of 0 and 1 (required)
++dc=V                 DC part of the input
++amplitude=V          sine amplitude, with +frequency=HZ
++tdata=PATTERN        test mode, tdata repeating PATTERN (such as 1110)
++trace=FILE           x, int1, int2, y and both flicker terms of every cycle
++model_parameters=F   the model's parameter file
+====================  ========================================================
+
+``kaoda/model.py`` writes the parameter file, runs the binary in a scratch
+folder and reads the bits, and fails on a missing binary, a non-zero exit or
+a bitstream of the wrong length. ``python_bits`` runs the same difference
+equations without noise in Python. It gives the same bits as the binary
+exactly, because both evaluate the same double-precision expressions in the
+same order, with the same sin() from the C library. For a quick figure there
+is a command line:
+
+.. code-block:: text
+
+   python3 -m kaoda.model sndr --set ktc_noise=1 --set temperature=125
+   python3 -m kaoda.model mean --dc 0.15
+   python3 -m kaoda.model mean --tdata 1110 --cycles 16384 --skip 256
+
+``sndr`` runs a coherent half-scale sine (0.3 V peak, which we call -6 dBFS)
+at bin 129 of 65536 cycles (2015.6 Hz) unless told otherwise, and measures it
+with ``kaoda.sndr``. ``mean`` reads y as ±1 over 400 cycles after 16 by
+default. ``--ota-gain DB`` sets both integrators' leakage and coefficients
+from one OTA gain with the drawn capacitors.
+
+Results
+-------
+
+All of these figures come from the model, with ideal parameters apart from
+those named. None of them is at a corner yet, because nothing feeds the model
+with parameters extracted from the blocks.
+
+=================================================  ========  ===============  ==================================
+case                                               figure    estimate         command (``python3 -m kaoda.model``)
+=================================================  ========  ===============  ==================================
+ideal, 65536 cycles                                84.95 dB                   ``sndr``
+ideal, 262144 cycles                               84.74 dB                   ``sndr --cycles 262144 --bin 516``
+kT/C at 27 °C, 262144 cycles                       82.34 dB  82.07 dB         the same with ``--set ktc_noise=1
+                                                                              --set temperature=27``
+kT/C at 125 °C, 262144 cycles                      81.42 dB  81.46 dB         the same with ``temperature=125``
+kT/C at 125 °C, Cs1 = Cr1 = 1.8 pF                 81.59 dB  81.22 dB         and ``--set int1_cs=1.8e-12
+                                                                              --set int1_cr=1.8e-12``
+OTA gain of 55 dB in both integrators              85.25 dB                   ``sndr --cycles 262144 --bin 516
+                                                                              --ota-gain 55``
+int1_leakage of 0.02                               82.03 dB                   ``... --set int1_leakage=0.02``
+int1 clipped at ±0.3 V                             44.08 dB                   ``... --set int1_clip=0.3``
+int1 and int2 clipped at ±0.64 V (±0.32 V a side)  84.74 dB                   ``... --set int1_clip=0.64
+                                                                              --set int2_clip=0.64``
+mean of 400 cycles, +0.15 V                        0.25      0.25             ``mean --dc 0.15``
+mean of 400 cycles, -0.15 V                        -0.25     -0.25            ``mean --dc -0.15``
+mean of 400 cycles, test mode, 1110                0.5       0.5              ``mean --tdata 1110``
+mean of 16384 cycles, +0.15 V, 55 dB OTAs          0.249512  0.25·(1 - 1/A)   ``mean --dc 0.15 --ota-gain 55
+                                                                              --cycles 16384 --skip 256``
+mean of 16384 cycles, 1110, int2_clip of 0.64      0.5       0.5              ``mean --tdata 1110 --cycles 16384
+                                                                              --skip 256 --set int2_clip=0.64``
+=================================================  ========  ===============  ==================================
+
+The estimates for kT/C add 8kT/(Cs1·OSR), less the DC and signal bins that
+the SNDR leaves out, to the ideal loop's own noise. One record scatters by a
+few tenths of a dB, which is why the 1.8 pF case reads higher than 2 pF. The
+125 °C case over seeds 1 to 8 (``--set seed=N``) read 81.38 to 81.96 dB. The
+ideal loop itself moves by more than that from one tone bin to the next
+(84.78 to 86.56 dB over the odd bins from 125 to 133 of 65536 cycles,
+``sndr --bin N``),
+and the 55 dB OTAs sit inside that spread. The gain error at 55 dB is -0.20%
+(0.25·(1 - 1/A) would be 0.24956). With int1 clipped at ±0.3 V, under its
+0.41 V peak at half scale, the loop falls apart, while at the OTA's swing of
+±0.32 V a side neither integrator clips at half scale, and in the test mode
+int2's clip does not move the mean of the half-scale bitstream.
+
+Tests
+-----
+
+``tests/test_model.py`` builds the model once per session with ``make
+model`` and runs it. ``python3 -m pytest -q tests/test_model.py`` passed all
+37 tests in 9.2 s including the build, on two cores. They check that:
+
+* the ideal model and ``python_bits`` give the same 65536 bits for the sine,
+  and the SNDR is within 1 dB of 85 dB;
+* leakage, offsets, coefficients, clips, comparator offset and reference
+  also agree bit for bit, and do change the bits;
+* the model prints the same ideal parameters as the wrapper holds;
+* the mean of 400 cycles is 0.25 for +0.15 V, -0.25 for -0.15 V and
+  exactly 0.5 for the 1110 test bitstream, with -0.15 V at the unused input;
+* each mode sees only its own offset and input coefficient (mean over 16384
+  cycles within two counts of the expected value);
+* kT/C at 125 °C lowers the SNDR by 2 to 5 dB and lands within 1 dB of the
+  estimate, and kT/C (125 °C and -40 °C), OTA and reference noise, each
+  large enough to dominate, land within 0.6 dB of 8kT/(Cs1·OSR),
+  4P/OSR and P/OSR over 262144 cycles;
+* the flicker term puts the same power in every octave from 256 Hz to
+  256 kHz, within 0.5 dB of the density on average and with a slope under
+  0.15 dB an octave;
+* a seed repeats its run and another seed changes it;
+* leakage of 0.01 lowers the mean of +0.15 V to 0.25/(1.02), leakage lowers
+  the SNDR, and ``finite_gain`` gives 0.5/A at 55 dB;
+* a clip holds int1 at its limit and lowers the SNDR, and a clip above the
+  peak changes nothing;
+* a missing binary, a missing or garbled parameter file, an unknown name and
+  a short or garbled bitstream all fail.
+
+Not done yet
+------------
+
+Nothing extracts the parameters from the block benches yet, so the sndr and
+trim rows still have no figure. The OTA noise powers must come from .noise on
+kaoda_ota and are then estimates. The comparator has no noise or hysteresis,
+and the model knows nothing of settling, slew or charge injection that
+depends on the signal. The calibration logic will join the model in the same
+Verilator binary.
