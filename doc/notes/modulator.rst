@@ -171,6 +171,13 @@ again: once y rose to 1.1 V and twice to about 0.55 V in mid-cycle, which the
 segment check caught; the second attempt at one segment and the third at the
 other held, and the run read 0.245 (0.5% of full scale). That run cost 2.04 s
 of CPU a cycle against 1.56 to 1.64 s for the other eight. The other eight
-runs and the sine met no rejected segment. Where in the cycle y moved is not
-known yet, because a failed attempt keeps its deck and log but not its
-waveform.
+runs and the sine met no rejected segment. CI's run at f1bc233 repeated the
+same three rejections, since the runs are deterministic. The first one's kept
+deck, run again to the event with the comparator's nodes saved, shows how:
+569 ns into the cycle, during p2 with clkc low, both latch nodes and both
+NAND inputs at the rail and u2 steady, y and yb swapped in one 2.8 ns step
+while nothing else moved. The SR latch is bistable there and the steps are
+long, because the circuit is quiet, so one Newton solve landed on the latch's
+other state. It is the same event as the flip at 574 ns in the ss_1v08_m40
+test run above. A step limit during p2 would avoid it at some cost in CPU;
+for now the segment check catches it and the segment is run again.
