@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all build netlist extracted model pytest signoff test tt tolerance crossings plots clean
+.PHONY: all build netlist extracted model logic logic_bench logic_reset logic_synth pytest signoff test tt tolerance crossings plots clean
 
 all: build
 
@@ -32,6 +32,52 @@ model: build/model/kaoda_model_tb
 build/model/kaoda_model_tb: $(MODEL_SOURCES)
 	mkdir -p build/model
 	verilator --binary -j 2 -Wall --top-module kaoda_model_tb --Mdir build/model -o kaoda_model_tb $(MODEL_SOURCES)
+
+# Calibration logic. The bench runs the RTL around the model in one Verilator
+# binary; the reset test runs in Icarus, which keeps unknown values and cannot
+# compile the model. LOGIC_RTL and LOGIC_BUILD let a test build a patched copy.
+LOGIC_RTL ?= rtl
+LOGIC_BUILD ?= build/logic
+LOGIC_SOURCES = $(LOGIC_RTL)/kaoda_sinc3.sv $(LOGIC_RTL)/kaoda_reciprocal.sv $(LOGIC_RTL)/kaoda_digital.sv
+LOGIC_PLUSARGS = +model_parameters=tests/cases/logic_model.txt +verilator+seed+1 +verilator+rand+reset+2
+
+logic: logic_bench logic_reset logic_synth
+
+$(LOGIC_BUILD)/kaoda_digital_tb: model/kaoda_model_pkg.sv model/kaoda_model.sv $(LOGIC_SOURCES) tb/kaoda_digital_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	verilator --binary -j 2 -Wall --timing --x-assign unique --x-initial unique --top-module kaoda_digital_tb \
+		--Mdir $(LOGIC_BUILD) -o kaoda_digital_tb $^
+
+$(LOGIC_BUILD)/kaoda_digital_reset_tb.vvp: $(LOGIC_SOURCES) tb/kaoda_digital_reset_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s kaoda_digital_reset_tb -o $@ $^
+
+# each prints its figures and fails unless the bench ran and found no fault
+logic_bench: $(LOGIC_BUILD)/kaoda_digital_tb
+	rm -f $(LOGIC_BUILD)/logic.log
+	$(LOGIC_BUILD)/kaoda_digital_tb $(LOGIC_PLUSARGS) > $(LOGIC_BUILD)/logic.log 2>&1; status=$$?; \
+		grep -v '^kaoda_model: ' $(LOGIC_BUILD)/logic.log; \
+		test $$status -eq 0 && grep -q '^failures = 0$$' $(LOGIC_BUILD)/logic.log
+
+logic_reset: $(LOGIC_BUILD)/kaoda_digital_reset_tb.vvp
+	rm -f $(LOGIC_BUILD)/reset.log
+	vvp -n $(LOGIC_BUILD)/kaoda_digital_reset_tb.vvp > $(LOGIC_BUILD)/reset.log 2>&1; status=$$?; \
+		cat $(LOGIC_BUILD)/reset.log; \
+		test $$status -eq 0 && grep -q '^failures = 0$$' $(LOGIC_BUILD)/reset.log \
+		&& grep -q '^unknown_outputs = 0$$' $(LOGIC_BUILD)/reset.log
+
+# Yosys reads the RTL with slang and maps it to its own gates (ABC is left out,
+# because only the kinds of flip-flop matter here). Every flip-flop must have an
+# asynchronous reset, nothing may be a latch and check must find no problem.
+NO_RESET_CELLS = t:\$$_DFF_P_ t:\$$_DFF_N_ t:\$$_DFFE_PP_ t:\$$_DFFE_PN_ t:\$$_DFFE_NP_ t:\$$_DFFE_NN_ \
+	t:\$$_SDFF_* t:\$$_SDFFE_* t:\$$_SDFFCE_* t:\$$_DLATCH_*
+
+logic_synth: $(LOGIC_SOURCES)
+	mkdir -p $(LOGIC_BUILD)
+	yosys -p "read_slang $(LOGIC_SOURCES); synth -top kaoda_digital -noabc; check -assert; \
+		select -assert-none $(NO_RESET_CELLS); stat" \
+		> $(LOGIC_BUILD)/synth.log 2>&1 || { tail -20 $(LOGIC_BUILD)/synth.log; exit 1; }
+	sed -n '/Printing statistics/,$$p' $(LOGIC_BUILD)/synth.log | grep -E 'cells|\$$_' | sort -k2 -u
 
 pytest:
 	$(PYTHON) -m pytest -q tests
