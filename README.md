@@ -66,7 +66,7 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 | `make crossings` | once: each block's shortest bench at the crossings beyond the sign-off corners, tabled in doc/crossings.rst |
 | `make plots` | the datasheet plots in doc/plots from the waveform and int1_loop benches at tt |
 
-`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit 5f688b2 it took 23 minutes on this machine's 8 cores, with other simulations sharing them for the first ten, and 9,524 s of CPU (159 CPU minutes, over the 150 aimed at); the nine mean400 runs took 651 to 849 s of CPU each, 1.56 to 1.64 s a cycle and 2.04 s in the run that repeated three segments. At commit f1bc233, with the model built and tested as well, it took 23.6 minutes and 9,513 s of CPU, and its figures were those above.
+`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit 5f688b2 it took 23 minutes on this machine's 8 cores, with other simulations sharing them for the first ten, and 9,524 s of CPU (159 CPU minutes, over the 150 aimed at); the nine mean400 runs took 651 to 849 s of CPU each, 1.56 to 1.64 s a cycle and 2.04 s in the run that repeated three segments. At commit f1bc233, with the model built and tested as well, it took 23.6 minutes and 9,513 s of CPU, and at commit 3389345, with the logic's tests too and the machine otherwise idle, 22.6 minutes and 9,242 s of CPU (154 CPU minutes); both gave the figures above.
 
 ## Repository
 
