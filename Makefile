@@ -95,12 +95,12 @@ tt:
 
 # once: the whole-modulator rows and int1's coefficients (four mismatch
 # samples) at tt again at the configuration's own reltol, with half the
-# breakpoint spacing and a smaller step. The figures are read from the logs;
-# signoff sim exits 1 for mean400 while model_agreement has no model figure,
-# so each command runs whatever the one before it returned.
+# breakpoint spacing and a smaller step. The three runs go in parallel and
+# their figures are read from the logs, because signoff sim exits 1 for
+# mean400 while model_agreement has no model figure.
 tolerance:
 	mkdir -p build
-	-KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
+	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
 		--at stimulus=plus,minus,test --out build/signoff/tight_mean400 > build/tight_mean400.log 2>&1 & \
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt \
 		--out build/signoff/tight > build/tight.log 2>&1 & \

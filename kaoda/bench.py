@@ -343,7 +343,7 @@ class Record:
         return np.concatenate(self.time), np.concatenate(self.columns).T
 
 
-def check_segment(path, start_ns, stop_ns, run):
+def check_segment(path, start_ns, run):
     """The decision check on the decisions that fall inside one segment, as far as the segment reaches."""
     time, columns = measure.read_wrdata(path, len(check_vectors(run)))
     time = time + start_ns * 1e-9
@@ -356,7 +356,7 @@ def check_segment(path, start_ns, stop_ns, run):
         # the decision before the cut must hold until the segment's first fall
         head = time <= falls[inside][0]
         levels = columns[0][head]
-        if not (np.all(levels > 0.7 * run.supply) or np.all(levels < 0.3 * run.supply)):
+        if measure.held_level(levels, run.supply) is None:
             raise Rejected(f"y does not hold its level from the segment's start at {time[0]:.6g} s "
                            f"(it spans {levels.min():.3f} to {levels.max():.3f} V)")
     try:
@@ -382,7 +382,7 @@ def simulate_segments(folder, run):
             deck = write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial)
             try:
                 simulate(deck)
-                check_segment(folder / "check.txt", start_ns, stop_ns, run)
+                check_segment(folder / "check.txt", start_ns, run)
                 break
             except (Stalled, Rejected) as failure:
                 last_failure = str(failure)

@@ -89,6 +89,15 @@ def sine_fit(bits, cycles_per_sample):
     return float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine))
 
 
+def held_level(levels, supply):
+    """1 or 0 if every sample of y is at that logic level, else None."""
+    if np.all(levels > 0.7 * supply):
+        return 1
+    if np.all(levels < 0.3 * supply):
+        return 0
+    return None
+
+
 def checked_decisions(time, y, u2, falls, before, hold, period, supply, margin, end=None):
     """The comparator's decision after each fall of p2, checked against the u2 it decided on.
 
@@ -111,13 +120,11 @@ def checked_decisions(time, y, u2, falls, before, hold, period, supply, margin, 
         stop = fall + period if end is None else min(fall + period, end)
         first, after = np.searchsorted(time, [fall + hold, stop])
         levels = np.concatenate([np.interp([fall + hold, stop], time, y), y[first:after]])
-        if np.all(levels > 0.7 * supply):
-            bits[index] = 1
-        elif np.all(levels < 0.3 * supply):
-            bits[index] = 0
-        else:
+        level = held_level(levels, supply)
+        if level is None:
             raise MeasureError(f"y does not hold one level after the decision at {fall:.6g} s "
                                f"(it spans {levels.min():.3f} to {levels.max():.3f} V)")
+        bits[index] = level
     u2_before = np.interp(falls - before, time, u2)
     decided = np.abs(u2_before) > margin
     wrong = np.flatnonzero(decided & (bits != (u2_before > 0)))

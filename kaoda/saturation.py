@@ -27,9 +27,10 @@ import os
 import re
 import sys
 
+from kaoda.reduce import ReduceError, logical_lines, parse_mosfet
+
 CHECKED = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "xm9",
            "xm10", "xm11", "xm15", "xm17", "xm21")
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 INSTANCE = "xint1"          # int1 in the loop bench
 OTA_INSTANCE = "xota"       # the OTA inside kaoda_int1
 
@@ -40,16 +41,12 @@ class SaturationError(Exception):
 
 def subckts(text):
     """Subcircuits of a SPICE netlist: name -> (ports, element lines)."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
     found = {}
     current = None
-    for line in lines:
+    for line in logical_lines(text):
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
@@ -59,17 +56,21 @@ def subckts(text):
         elif key == ".ends":
             current = None
         elif current is not None:
-            found[current][1].append(words)
+            found[current][1].append(line)
     return found
 
 
 def mosfets(elements):
     """MOSFET instances of a subcircuit body: name -> (d, g, s, model)."""
     result = {}
-    for words in elements:
-        nets = [w for w in words[1:] if "=" not in w]
-        if len(nets) >= 5 and nets[4].lower() in MOS_MODELS:
-            result[words[0].lower()] = (nets[0], nets[1], nets[2], nets[4].lower())
+    for line in elements:
+        try:
+            device = parse_mosfet(line)
+        except ReduceError as error:
+            raise SaturationError(str(error)) from error
+        if device is not None:
+            name, d, g, s, _, model, _ = device
+            result[name.lower()] = (d, g, s, model)
     return result
 
 
@@ -110,7 +111,7 @@ def fingers(run_netlist, int1_schematic, ota_schematic):
     if "kaoda_int1" not in run:
         raise SaturationError("the run's netlist has no kaoda_int1")
     ports, body = run["kaoda_int1"]
-    names = [w[0].lower() for w in body]
+    names = [line.split()[0].lower() for line in body]
     if OTA_INSTANCE in names:
         # schematic: the OTA is still an instance of its own
         return {dev: ["n.%s.%s.%s" % (INSTANCE, OTA_INSTANCE, dev)] for dev in CHECKED}
@@ -118,7 +119,7 @@ def fingers(run_netlist, int1_schematic, ota_schematic):
     # extracted: match fingers by nets
     ota_ports, ota_body = subckts(ota_schematic)["kaoda_ota"]
     int1_body = subckts(int1_schematic)["kaoda_int1"][1]
-    line = [w for w in int1_body if w[0].lower() == OTA_INSTANCE]
+    line = [element.split() for element in int1_body if element.split()[0].lower() == OTA_INSTANCE]
     if len(line) != 1:
         raise SaturationError("kaoda_int1's schematic has no single xota")
     actual = [w for w in line[0][1:] if "=" not in w][:-1]

@@ -36,23 +36,7 @@ module kaoda_digital_reset_tb;
     logic signed [23:0] dout;
     logic dout_valid;
 
-    kaoda_digital dut (
-        .clk,
-        .rst_n,
-        .ready,
-        .y,
-        .test_ext,
-        .tdata_ext,
-        .cal_start,
-        .test,
-        .tdata,
-        .offset_word,
-        .gain_word,
-        .cal_done,
-        .cal_error,
-        .dout,
-        .dout_valid
-    );
+    kaoda_digital dut (.*);
 
     // Checks
     //

@@ -63,23 +63,7 @@ module kaoda_digital_tb;
 
     kaoda_model model (.clock(clk), .x, .test, .tdata(model_tdata), .y(model_y));
 
-    kaoda_digital dut (
-        .clk,
-        .rst_n,
-        .ready,
-        .y,
-        .test_ext,
-        .tdata_ext,
-        .cal_start,
-        .test,
-        .tdata,
-        .offset_word,
-        .gain_word,
-        .cal_done,
-        .cal_error,
-        .dout,
-        .dout_valid
-    );
+    kaoda_digital dut (.*);
 
     // source of y
     typedef enum logic [1:0] {FROM_MODEL, FROM_SCRIPT, STUCK_LOW, STUCK_HIGH} source_t;
