@@ -5,11 +5,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all build netlist extracted model logic logic_bench logic_reset logic_synth pytest signoff test tt tolerance crossings plots clean
+.PHONY: all build netlist extracted model trim logic logic_bench logic_reset logic_synth pytest signoff test tt tolerance crossings plots clean
 
 all: build
 
-build: netlist layout extracted model
+build: netlist layout extracted model trim
 
 # every cell parses and elaborates with the kit's models
 netlist: build/netlist/ok
@@ -32,6 +32,17 @@ model: build/model/kaoda_model_tb
 build/model/kaoda_model_tb: $(MODEL_SOURCES)
 	mkdir -p build/model
 	verilator --binary -j 2 -Wall --top-module kaoda_model_tb --Mdir build/model -o kaoda_model_tb $(MODEL_SOURCES)
+
+# one mismatch sample's trim: the calibration logic around the model, for the
+# trim bench (kaoda/trim.py)
+TRIM_SOURCES := model/kaoda_model_pkg.sv model/kaoda_model.sv rtl/kaoda_sinc3.sv rtl/kaoda_reciprocal.sv \
+	rtl/kaoda_digital.sv tb/kaoda_trim_tb.sv
+
+trim: build/trim/kaoda_trim_tb
+
+build/trim/kaoda_trim_tb: $(TRIM_SOURCES)
+	mkdir -p build/trim
+	verilator --binary -j 2 -Wall --timing --top-module kaoda_trim_tb --Mdir build/trim -o kaoda_trim_tb $(TRIM_SOURCES)
 
 # Calibration logic. The bench runs the RTL around the model in one Verilator
 # binary; the reset test runs in Icarus, which keeps unknown values and cannot

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -98,8 +99,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kaoda.logic")
     parser.add_argument("bench", choices=("bench", "reset"))
     options = parser.parse_args(arguments)
+    # under signoff, build in the run's own folder, from the sources as they stand
+    build = Path(os.environ["SIGNOFF_DIR"]) / "logic" if os.environ.get("SIGNOFF_DIR") else BUILD
     try:
-        values = run_bench() if options.bench == "bench" else run_reset()
+        values = run_bench(build=build) if options.bench == "bench" else run_reset(build=build)
     except LogicError as error:
         print(f"kaoda.logic: {error}", file=sys.stderr)
         return 1
