@@ -137,10 +137,8 @@ def coefficients(held, step):
     return figures
 
 
-def run_bench():
-    folder = Path(environment("SIGNOFF_DIR"))
-    supply = float(environment("SIGNOFF_VDD"))
-    supply_digital = float(os.environ.get("SIGNOFF_VDDD", supply))
+def run(folder, supply, supply_digital):
+    """Write and run the transient in `folder`, with a smaller step after each stall, and return the figures."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     stalls = 0
     for step_ns in STEPS_NS:
@@ -154,7 +152,12 @@ def run_bench():
         raise BenchError("int1 stalled at every step")
     time, (u1p, u1n) = measure.read_wrdata(folder / "u1.txt", 2)
     figures = coefficients(*steps(time, u1p - u1n))
-    figures |= {"stalls": stalls, "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
+    return figures | {"stalls": stalls, "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
+
+
+def run_bench():
+    supply = float(environment("SIGNOFF_VDD"))
+    figures = run(Path(environment("SIGNOFF_DIR")), supply, float(os.environ.get("SIGNOFF_VDDD", supply)))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
