@@ -12,8 +12,6 @@ import numpy as np
 from kaoda import int1, measure, model, sndr
 from kaoda.bench import BenchError, ROOT, environment, header_lines, simulate
 
-trapezoid = getattr(np, "trapezoid", None) or np.trapz
-
 # DC sweep of each integrator's differential output, held by the fixture's servo
 SWEEP_V = 0.8
 SWEEP_STEP_V = 0.02
@@ -23,11 +21,14 @@ CLIP_DROP_DB = 20.0
 # the 80 mV search (1.25 mV) are plenty for the model.
 HALVINGS = 6
 
-# flicker and white noise are fitted to the OTA's density over this band
+# The OTA's density is fitted from FIT_LOW_HZ up to the end of the noise
+# run or a tenth of the loop's unity-gain frequency, whichever is lower. The
+# fixture's drift term flattens below a few tens of Hz when the OTA's gain is
+# low, and the loop bends the density near its bandwidth.
 NOISE_HZ = (10.0, 1e6)
+FIT_LOW_HZ = 300.0
 
-# unit cap_cmim of 12.9 um square, and the units of each model capacitor
-UNIT_CAPACITOR_F = 12.9 * 12.9 * 1.5e-15
+# unit capacitors of each model capacitor, a side
 UNITS = {"int1_cs": 8, "int1_cr": 8, "int2_cs": 2, "int2_cr": 1}
 
 # int2's OTA offset reaches its input through Cs2 and Cr2 (doc/notes/model.rst)
@@ -37,6 +38,7 @@ SNDR_CYCLES = 2 ** 18
 SNDR_BIN = 516
 SNDR_SEED = 1
 SPREAD_SEEDS = (2, 3, 4, 5)
+
 
 def fixture():
     """The int1_gain bench's circuit, with a second target for int2's servo."""
@@ -285,6 +287,11 @@ def fit_noise(frequency, density):
     return float(white), float(flicker)
 
 
+def fit_band(frequency, unity_gain_hz):
+    """The points of a noise run that the fit takes."""
+    return (frequency >= FIT_LOW_HZ) & (frequency <= min(NOISE_HZ[1], unity_gain_hz / 10) * 1.001)
+
+
 def sample_noise(white, unity_gain_hz):
     """Power that one sample takes from a white density behind a single-pole loop of this unity gain."""
     return white * math.pi / 2 * unity_gain_hz
@@ -369,7 +376,8 @@ def run_blocks(folder):
         figures[f"{name}_unity_gain_mhz"] = 1e-6 * unity
         figures[f"{name}_phase_margin_deg"] = margin
         frequency_noise, (density,) = measure.read_wrdata(folder / f"noise_{name}.txt", 1)
-        white, flicker = fit_noise(frequency_noise, density ** 2)
+        band = fit_band(frequency_noise, unity)
+        white, flicker = fit_noise(frequency_noise[band], density[band] ** 2)
         figures[f"{name}_white_nv"] = 1e9 * math.sqrt(white)
         figures[f"{name}_flicker_v2"] = flicker
         figures[f"{name}_ota_noise_v2"] = sample_noise(white, unity)

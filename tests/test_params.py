@@ -273,3 +273,10 @@ def test_loop_fixture_breaks_and_probes_int2():
     assert "vprobe2p u2p ota2p" in lines and "iprobe2n 0 u2n" in lines
     assert "xcomp u2p u2n clkc" in lines
     assert ".control" not in lines
+
+
+def test_fit_band_stops_below_a_slow_loop():
+    frequency = np.logspace(1, 6, 51)
+    assert frequency[params.fit_band(frequency, 20e6)].max() == pytest.approx(1e6)
+    assert frequency[params.fit_band(frequency, 2e6)].max() == pytest.approx(2e5, rel=0.13)
+    assert frequency[params.fit_band(frequency, 20e6)].min() >= params.FIT_LOW_HZ
