@@ -192,8 +192,8 @@ Results
 -------
 
 All of these figures come from the model, with ideal parameters apart from
-those named. None of them is at a corner yet, because nothing feeds the model
-with parameters extracted from the blocks.
+those named. The next section has the model at the corners, with its
+parameters taken from the blocks.
 
 =================================================  ========  ===============  ==================================
 case                                               figure    estimate         command (``python3 -m kaoda.model``)
@@ -233,6 +233,198 @@ and the 55 dB OTAs sit inside that spread. The gain error at 55 dB is -0.20%
 ±0.32 V a side neither integrator clips at half scale, and in the test mode
 int2's clip does not move the mean of the half-scale bitstream.
 
+Parameters from the block runs
+------------------------------
+
+``kaoda.params.extract(folder)`` takes every parameter of the model from
+block simulations at one corner and one mismatch sample, the ones that
+signoff gives the command that calls it. It writes its decks into
+``folder``, each including ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so
+int1 is its extracted layout and the other blocks are schematics. It returns
+the parameters, ready for ``write_parameters``, and the block figures behind
+them. Four ngspice runs make them:
+
+==================  ==================================================  ===========================================
+run                 circuit                                             figures
+==================  ==================================================  ===========================================
+int1 transient      ``kaoda.int1``, the int1_coefficients bench         offset_normal_mv, offset_test_mv,
+                                                                        gain_normal_error_pct, gain_test_error_pct,
+                                                                        offset_gap_mv, gain_gap_pct
+gain                benches/int1_gain.sp with p1 held, int2's servo     ota1_gain_db, ota2_gain_db, int1_clip_v,
+                    given a target of its own: operating point,         int2_clip_v, ota2_offset_mv,
+                    .noise at both outputs, one unit cap_cmim, and a    int1_cmc_mv, int2_cmc_mv,
+                    DC sweep of each output                             unit_capacitor_ff, the noise densities
+comparator          benches/comp_offset.sp with 6 halvings              comp_offset_mv
+loop                benches/int1_loop.sp with p2 held, int2 broken and  int1_unity_gain_mhz, int2_unity_gain_mhz,
+                    probed in the same way, the comparator on u2        int1_phase_margin_deg,
+                                                                        int2_phase_margin_deg
+==================  ==================================================  ===========================================
+
+The parameters follow from those figures:
+
+===============================  =================================================================
+parameter                        taken as
+===============================  =================================================================
+int1_leakage, int1_dac_gain      ``finite_gain(ota1_gain_db, Cs1, Cr1, Cf1)``
+int1_input_gain, int1_test_gain  int1_dac_gain · (1 + gain_normal_error_pct/100), and the same
+                                 with gain_test_error_pct
+int1_offset, int1_test_offset    offset_normal_mv and offset_test_mv, in volts
+int2_leakage, int2_input_gain,   ``finite_gain(ota2_gain_db, Cs2, Cr2, Cf2)``
+int2_dac_gain
+int1_clip, int2_clip             int1_clip_v and int2_clip_v
+int2_offset                      -(Cs2 + Cr2)/Cs2 · ota2_offset_mv, that is -1.5 times it
+comp_offset                      -comp_offset_mv
+int1_cs, int1_cr, int2_cs,       8, 8, 2 and 1 times unit_capacitor_ff
+int2_cr
+int1_ota_noise, int2_ota_noise   white density · π/2 · unity-gain frequency
+int1_flicker, int2_flicker       the fitted 1/f coefficient
+temperature, ktc_noise           SIGNOFF_TEMP, and 1
+reference_noise                  0
+===============================  =================================================================
+
+The reference and the seed keep their defaults. The reference noise is 0
+because the 0.6 V reference is an input from the bench, and no block of ours
+makes it.
+
+Gain and clip
+~~~~~~~~~~~~~
+
+The gain deck is the int1_gain circuit, so int1 holds with int2 sampling it
+and int2 holds too. Each servo's target is swept in turn from -0.8 V to
++0.8 V differential in 20 mV steps while the other stays at zero, and the
+incremental gain is the central difference of output over summing-node
+voltage, as in int1_gain. The DC gain is the value at zero output. We take the
+clip as the smaller output magnitude, of the two signs, at which the
+incremental gain has fallen 20 dB below the DC gain, interpolated between
+points. Where it never falls that far inside the sweep, the clip is the last
+point with a gain, 0.78 V, which is then a lower bound. That is the case at
+all three corners. At -6 dBFS int1 peaks near 0.41 V and int2 near 0.6 V, so
+a clip at 0.78 V never acts on the SNDR tone.
+
+The deck checks that the servos hold both outputs within 10 mV of vcm and of
+zero. cmc against vbn is printed (int1_cmc_mv, int2_cmc_mv) and not checked,
+because an OTA with a wrong bias needs another cmc and the model must still
+get its gain.
+
+Offsets and capacitors
+~~~~~~~~~~~~~~~~~~~~~~
+
+int2's OTA offset is the differential voltage that its servo holds across
+the summing nodes at zero output, sum2p - sum2n. In p2 both Cs2 and Cr2 take
+that voltage, so int2 sees -(Cs2 + Cr2)/Cs2 times it at its input. The
+comparator's threshold comes from the comp_offset search, cut from 12 to 6
+halvings of 80 mV (1.25 mV), because the model needs no more. Its offset
+reaches the input through the gain of both integrators and is noise-shaped
+by both. y rises when u2 passes the threshold, so comp_offset is minus the
+threshold. The unit capacitor is read from the admittance of one cap_cmim of
+12.9 um at 1 MHz, which follows the corner's capacitance.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, so every OTA noise figure here is an
+estimate from .noise. We run .noise in the gain deck with p1 held, where each
+summing node carries only Cf and the OTA's own input. The differential output
+density is then the OTA's input-referred density times (1 + Cp/Cf)², with Cp
+the OTA's input capacitance, and we take it as the input-referred density.
+That overstates int1 by a few percent and int2 more (Cf2 is 0.5 pF), but
+int2's noise is shaped by int1's gain and barely reaches the band.
+
+The density from 10 Hz to 1 MHz is fitted with relative errors as
+white + K/f + J/f². K is the flicker coefficient. J is the shot noise of the
+input pair's gate current, which only Cf integrates in the held fixture. In
+the clocked circuit that current noise is below 1e-17 V²/Hz at the input, so J
+is fitted and then left out. The white density is integrated over π/2 times
+the loop's unity-gain frequency with p2 held, the noise bandwidth of a
+single-pole loop, to give the OTA noise of one sample in the integrating
+phase. ngspice's contributions by device (``noise ... 1`` at 1 kHz, tt,
+extracted int1) put 77% of int1's flicker in the input pair, 18% in the PMOS
+loads and 4% in the sinks.
+
+The sndr bench
+~~~~~~~~~~~~~~
+
+``python3 -m kaoda.params sndr`` is the sndr bench of signoff/kaoda.toml. At
+each corner it calls ``extract``, writes ``model_parameters.txt`` into its
+folder, runs the model for 262144 cycles with a 0.3 V peak tone at bin 516
+(2015.6 Hz), every noise source on and seed 1, and measures it with
+``kaoda.sndr``. It checks that the model printed the values that it was
+given, prints every parameter and block figure as ``name = number``, then
+sndr_db. Seeds 2 to 5 are run too, and sndr_seeds_min_db and
+sndr_seeds_max_db give the spread of seeds 1 to 5. Any ngspice error, missing
+figure or model failure exits 1.
+
+Results at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+These come from ``signoff sim signoff/kaoda.toml sndr --corner CORNER
+--samples 0`` at commit fe55278, with int1 extracted and the other blocks as
+schematics, and no mismatch drawn. The SNDR is from the model fed with them.
+
+=========================  ========  ===========  ===========
+figure                     tt        ss_1v08_m40  ff_1v32_125
+=========================  ========  ===========  ===========
+ota1_gain_db               59.92     61.38        58.42
+ota2_gain_db               60.57     62.60        58.55
+int1_clip_v                0.78      0.758        0.78
+int2_clip_v                0.78      0.78         0.78
+offset_normal_mv           -0.073    -0.058       -0.070
+offset_test_mv             -0.203    -0.169       -0.236
+gain_normal_error_pct      -0.056    -0.051       -0.061
+gain_test_error_pct        -0.028    -0.026       -0.032
+comp_offset_mv             -0.625    -0.625       -0.625
+unit_capacitor_ff          251.7     276.6        226.8
+int1_unity_gain_mhz        16.97     44.07        17.60
+int1_phase_margin_deg      91.7      74.7         84.2
+int1_white_nv              10.57     9.17         12.25
+int1_flicker_v2            1.88e-11  1.41e-11     2.55e-11
+int1_ota_noise_v2          2.98e-9   5.82e-9      4.15e-9
+int2_unity_gain_mhz        15.50     35.70        16.16
+int2_white_nv              25.30     21.07        30.72
+int2_flicker_v2            5.52e-11  3.87e-11     8.11e-11
+int2_ota_noise_v2          1.56e-8   2.49e-8      2.40e-8
+cpu_s                      38.6      34.3         35.7
+sndr_db (seed 1)           77.31     77.81        76.15
+seeds 1 to 5               77.31 to  77.64 to     76.02 to
+                           77.81     78.21        76.57
+=========================  ========  ===========  ===========
+
+cpu_s is the ngspice time of ``extract`` alone, on one core with other runs
+sharing the machine. The model's five records add about 4 s.
+
+The sndr row holds at every corner, but at ff_1v32_125 only by 0.02 to
+0.57 dB over the five seeds. A change in the last digits of a parameter
+moves the figure by a few tenths of a dB as well, because it changes the
+noise record (77.53 dB at tt in an earlier run whose flicker fit differed by
+0.1%). The 80 dB stretch is missed at every corner. Flicker noise of int1's
+OTA sets the floor. It enters int1 through Cs1 + Cr1, so it counts twice at
+the input, like the offset. With int1_flicker set to zero in the same
+parameter files the model reads 80.53, 80.61 and 79.60 dB (seed 1, through
+``kaoda.model.sine_sndr`` with 262144 cycles at bin 516), against 0.7 to
+1.4 dB for the OTA's white noise and 0.4 to 1.1 dB for kT/C. More gate area
+in the input pair and the PMOS loads, or chopping, would be the way up.
+
+The cascode_bias fault (tests/faults/cascode_bias.patch) draws the NMOS
+cascode bias diode xm16 of kaoda_ota 35 um wide in place of 3.5 um, so vbnc
+sits low and the sinks leave saturation. int1 keeps its extracted OTA, so the
+fault reaches int2 alone. In a patched copy of the project at commit fe55278,
+``signoff sim signoff/kaoda.toml sndr --corner CORNER --samples 0`` read:
+
+=================  ========  ===========  ===========
+figure             tt        ss_1v08_m40  ff_1v32_125
+=================  ========  ===========  ===========
+ota2_gain_db       25.40     22.52        31.35
+int2_clip_v        0.78      0.570        0.78
+int2_cmc_mv        87.5      95.8         57.5
+sndr_db (seed 1)   73.02     71.54        74.51
+seeds 1 to 5       72.78 to  71.45 to     74.51 to
+                   73.45     71.70        75.18
+=================  ========  ===========  ===========
+
+So the sndr row fails at every corner and with every seed. The faults check
+of ``signoff run`` was not run on it, because it first runs every row of the
+configuration on the clean copy, mean400 included.
+
 Tests
 -----
 
@@ -264,12 +456,23 @@ model`` and runs it. ``python3 -m pytest -q tests/test_model.py`` passed all
 * a missing binary, a missing or garbled parameter file, an unknown name and
   a short or garbled bitstream all fail.
 
+``tests/test_params.py`` checks the extraction's post-processing on
+synthetic data, with no ngspice: the DC gain and clip of an amplifier of
+known gain and swing, on either side and in either sign; the white and
+flicker parts of a known density, with and without the 1/f² drift; the
+unity-gain frequency and margin of one- and two-pole loops; Tian's formula on
+an ideal amplifier; the parameters that follow from a set of figures,
+including the signs of both offsets and the corner's capacitors; and that a
+short, garbled or missing input fails. ``python3 -m pytest -q
+tests/test_params.py`` passed all 29 tests in 0.2 s.
+
 Not done yet
 ------------
 
-Nothing extracts the parameters from the block benches yet, so the sndr and
-trim rows still have no figure. The OTA noise powers must come from .noise on
-kaoda_ota and are then estimates. The comparator has no noise or hysteresis,
-and the model knows nothing of settling, slew or charge injection that
-depends on the signal. The calibration logic will join the model in the same
-Verilator binary.
+The trim and mean400 benches do not call ``extract`` yet, so the residual
+and agreement rows still have no figure. The OTA noise powers come from
+.noise and are estimates. The sndr figures above were taken with no mismatch
+drawn, and no mismatch sample of the sndr bench was run. The comparator has
+no noise or hysteresis, and the model knows nothing of settling, slew or
+charge injection that depends on the signal. The calibration logic will join
+the model in the same Verilator binary.

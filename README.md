@@ -75,7 +75,7 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 | cells | one SPICE subcircuit a block, and the modulator top `kaoda_mod` |
 | layout | the klayout.db script that draws kaoda_int1 |
 | benches | ngspice decks, the fixtures that the whole-modulator and int1 command benches share, and the crossings configuration |
-| kaoda | the Python package: bitstream measurements, SNDR, the whole-modulator and int1 command benches, the OTA saturation check, the finger merge of the extracted int1, and the model's wrapper |
+| kaoda | the Python package: bitstream measurements, SNDR, the whole-modulator and int1 command benches, the OTA saturation check, the finger merge of the extracted int1, the model's wrapper, and its parameters from the block runs with the sndr bench (kaoda/params.py) |
 | model, tb | the real-number model of the modulator and its Verilator testbench (doc/notes/model.rst), and the logic's benches |
 | rtl | the calibration logic, sinc3 decimator and correction in SystemVerilog (doc/notes/logic.rst) |
 | tests | Python tests, and in tests/faults the planted faults |
