@@ -261,8 +261,8 @@ def fit_noise(frequency, density):
     """White density and flicker coefficient (V²/Hz and V²) of a density in V²/Hz, fitted as
     white + flicker/f + drift/f² with relative errors.
 
-    The 1/f² part is the shot noise of leakage into a summing node that only Cf holds in the DC fixture.
-    It is fitted so that it does not bend the other two, and then left out."""
+    The 1/f² part is the shot noise of the input pair's gate current, which only Cf integrates in the held
+    fixture. It is fitted so that it does not bend the other two, and then left out."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if (frequency.shape != density.shape or len(frequency) < 10 or not np.all(np.isfinite(density))
@@ -297,14 +297,22 @@ def sample_noise(white, unity_gain_hz):
     return white * math.pi / 2 * unity_gain_hz
 
 
-def integrator_changes(name, gain_db, clip, capacitors=None):
-    coefficients = model.finite_gain(gain_db, *(capacitors or model.CAPACITORS[name]))
+def integrator_changes(name, gain_db, clip):
+    coefficients = model.finite_gain(gain_db, *model.CAPACITORS[name])
     return {f"{name}_leakage": coefficients["leakage"], f"{name}_input_gain": coefficients["input_gain"],
             f"{name}_dac_gain": coefficients["dac_gain"], f"{name}_clip": clip}
 
 
+FIGURES = ("ota1_gain_db", "ota2_gain_db", "int1_clip_v", "int2_clip_v", "gain_normal_error_pct",
+           "gain_test_error_pct", "offset_normal_mv", "offset_test_mv", "ota2_offset_mv", "comp_offset_mv",
+           "unit_capacitor_ff", "int1_ota_noise_v2", "int1_flicker_v2", "int2_ota_noise_v2", "int2_flicker_v2")
+
+
 def model_changes(figures, temperature):
     """The model's parameters from the block figures."""
+    missing = [name for name in FIGURES if not math.isfinite(figures.get(name, math.nan))]
+    if missing:
+        raise BenchError(f"no figure for {', '.join(missing)}")
     changes = {"temperature": temperature, "ktc_noise": 1.0, "reference_noise": 0.0,
                "comp_offset": -1e-3 * figures["comp_offset_mv"]}
     changes |= integrator_changes("int1", figures["ota1_gain_db"], figures["int1_clip_v"])
@@ -385,8 +393,12 @@ def run_blocks(folder):
 
 
 def extract(folder: Path) -> tuple[dict, dict]:
-    """(changes, figures) at signoff's corner and sample: the model's parameters, ready for
-    kaoda.model.write_parameters, and the block figures behind them, by name."""
+    """Returns (changes, figures) at signoff's corner and mismatch sample, from decks written into `folder`.
+
+    `changes` maps kaoda.model parameter names to values, ready for kaoda.model.write_parameters.
+    `figures` holds the block figures behind them, by name: kaoda.int1's offset_normal_mv, offset_test_mv,
+    gain_normal_error_pct, gain_test_error_pct, offset_gap_mv and gain_gap_pct, comp_offset_mv,
+    ota1_gain_db, ota2_gain_db, the clips, the noise figures and cpu_s."""
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures = run_blocks(folder)

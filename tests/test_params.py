@@ -175,8 +175,10 @@ def test_capacitors_and_noise_follow_the_corner():
 def test_missing_figure_fails():
     values = figures()
     del values["comp_offset_mv"]
-    with pytest.raises(KeyError):
+    with pytest.raises(BenchError, match="comp_offset_mv"):
         params.model_changes(values, 27.0)
+    with pytest.raises(BenchError, match="ota1_gain_db"):
+        params.model_changes(figures(ota1_gain_db=math.nan), 27.0)
 
 
 # Logs and decks

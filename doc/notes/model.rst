@@ -472,7 +472,11 @@ Not done yet
 The trim and mean400 benches do not call ``extract`` yet, so the residual
 and agreement rows still have no figure. The OTA noise powers come from
 .noise and are estimates. The sndr figures above were taken with no mismatch
-drawn, and no mismatch sample of the sndr bench was run. The comparator has
+drawn, because the sndr row has no samples. ``extract`` was run once by hand
+on mismatch sample 1 at tt, with the header and netlist of a sampled signoff
+run. It read offset_normal_mv 0.273, as int1_coefficients does for that
+sample, ota2_offset_mv 0.313 and comp_offset_mv -3.125, and the model gave
+77.18 to 77.78 dB over seeds 1 to 5. The comparator has
 no noise or hysteresis, and the model knows nothing of settling, slew or
 charge injection that depends on the signal. The calibration logic will join
 the model in the same Verilator binary.
