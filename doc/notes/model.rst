@@ -282,9 +282,11 @@ temperature, ktc_noise           SIGNOFF_TEMP, and 1
 reference_noise                  0
 ===============================  =================================================================
 
-The reference and the seed keep their defaults. The reference noise is 0
-because the 0.6 V reference is an input from the bench, and no block of ours
-makes it.
+Only the int1 transient takes ``kaoda.int1``'s looser long-run tolerances,
+which ``make tolerance`` covers. The other decks are short and keep the
+configuration's reltol of 1e-4. The reference and the seed keep their
+defaults. The reference noise is 0 because the 0.6 V reference is an input
+from the bench, and no block of ours makes it.
 
 Gain and clip
 ~~~~~~~~~~~~~
@@ -298,7 +300,7 @@ clip as the smaller output magnitude, of the two signs, at which the
 incremental gain has fallen 20 dB below the DC gain, interpolated between
 points. Where it never falls that far inside the sweep, the clip is the last
 point with a gain, 0.78 V, which is then a lower bound. That is the case at
-all three corners. At -6 dBFS int1 peaks near 0.41 V and int2 near 0.6 V, so
+all three corners, except for int1 at ss_1v08_m40 (0.758 V). At -6 dBFS int1 peaks near 0.41 V and int2 near 0.6 V, so
 a clip at 0.78 V never acts on the SNDR tone.
 
 The deck checks that the servos hold both outputs within 10 mV of vcm and of
@@ -330,11 +332,15 @@ the OTA's input capacitance, and we take it as the input-referred density.
 That overstates int1 by a few percent and int2 more (Cf2 is 0.5 pF), but
 int2's noise is shaped by int1's gain and barely reaches the band.
 
-The density from 10 Hz to 1 MHz is fitted with relative errors as
-white + K/f + J/f². K is the flicker coefficient. J is the shot noise of the
-input pair's gate current, which only Cf integrates in the held fixture. In
-the clocked circuit that current noise is below 1e-17 V²/Hz at the input, so J
-is fitted and then left out. The white density is integrated over π/2 times
+The noise run covers 10 Hz to 1 MHz. The density from 300 Hz up to 1 MHz,
+or to a tenth of the loop's unity-gain frequency where that is lower, is
+fitted with relative errors as white + K/f + J/f². K is the flicker
+coefficient. J is the shot noise of the input pair's gate current, which
+only Cf integrates in the held fixture. In the clocked circuit that current
+noise is below 1e-17 V²/Hz at the input, so J is fitted and then left out.
+The fit starts at 300 Hz because an OTA of low gain (the cascode_bias fault)
+flattens the J term below a few tens of Hz, and it stops below the loop's
+bandwidth, which bends the density. The white density is integrated over π/2 times
 the loop's unity-gain frequency with p2 held, the noise bandwidth of a
 single-pole loop, to give the OTA noise of one sample in the integrating
 phase. ngspice's contributions by device (``noise ... 1`` at 1 kHz, tt,
