@@ -343,9 +343,10 @@ flattens the J term below a few tens of Hz, and it stops below the loop's
 bandwidth, which bends the density. The white density is integrated over π/2 times
 the loop's unity-gain frequency with p2 held, the noise bandwidth of a
 single-pole loop, to give the OTA noise of one sample in the integrating
-phase. ngspice's contributions by device (``noise ... 1`` at 1 kHz, tt,
-extracted int1) put 77% of int1's flicker in the input pair, 18% in the PMOS
-loads and 4% in the sinks.
+phase. ngspice's contributions by device (``noise ... 1`` at 1 kHz in a copy of
+the gain deck, extracted int1) put 77% of int1's flicker in the input pair,
+18 to 19% in the PMOS loads and 4% in the sinks, at tt and at ff_1v32_125
+alike.
 
 The sndr bench
 ~~~~~~~~~~~~~~
