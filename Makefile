@@ -115,7 +115,7 @@ tolerance:
 		--at stimulus=plus,minus,test --out build/signoff/tight_mean400 > build/tight_mean400.log 2>&1 & \
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt \
 		--out build/signoff/tight > build/tight.log 2>&1 & \
-	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml int1_coefficients --corner tt --samples 4 \
+	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml trim --corner tt --samples 4 \
 		--out build/signoff/tight_int1 > build/tight_int1.log 2>&1 & wait
 	cat build/tight_mean400.log build/tight.log build/tight_int1.log
 

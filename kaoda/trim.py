@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kaoda import model
+from kaoda import model, params
 from kaoda.bench import BenchError, environment
 from kaoda.measure import MeasureError
 
@@ -23,6 +23,9 @@ REFERENCE_MV = 600.0
 LEVELS = (0.0, 0.3, -0.3)
 PRINTED = ("calibration_cycles", "cal_error", "offset_word", "gain_word", "output_0", "output_1", "output_2",
            "raw_ones", "raw_cycles")
+# the comp_offset row reads this sample's comparator search, so it keeps the
+# bench's own resolution of 20 uV
+COMPARATOR_HALVINGS = 12
 LINE = re.compile(r"(\w+) = (\S+)")
 
 
@@ -80,8 +83,7 @@ def run_trim(folder, changes, binary=BINARY):
 
 def run_bench():
     folder = Path(environment("SIGNOFF_DIR"))
-    from kaoda import params
-    changes, block = params.extract(folder)
+    changes, block = params.extract(folder, COMPARATOR_HALVINGS)
     # the model's noise takes the sample's own seed
     changes["seed"] = float(os.environ.get("SIGNOFF_SEED", "1") or 1)
     values = run_trim(folder, changes)
