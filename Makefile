@@ -133,10 +133,12 @@ crossings:
 clean:
 	rm -rf build
 
-# datasheet plots (generated files, committed with this generator)
-plots:
-	signoff sim signoff/kaoda.toml waveform int1_loop --corner tt
-	$(PYTHON) doc/plots.py
+# Datasheet plots (generated files, committed with this generator) from the
+# runs of the last `make signoff`, or of RUNS, a build/signoff folder of
+# another clone
+RUNS ?= build/signoff
+plots: model
+	$(PYTHON) doc/plots.py $(RUNS)
 
 # the drawn int1, for signoff/kaoda_int1.toml, and the schematics it is compared
 # with: kaoda_int1 and kaoda_ota without the estimated wire loads that the drawn

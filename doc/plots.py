@@ -1,8 +1,6 @@
-"""Datasheet plots from the waveform and int1_loop benches at tt.
+"""Datasheet plots from signoff's runs under build/signoff: make plots."""
 
-Run `make plots`, which runs both benches through signoff sim first.
-"""
-
+import csv
 import sys
 from pathlib import Path
 
@@ -13,14 +11,22 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+sys.path.insert(0, str(ROOT))
+from kaoda import model, sndr  # noqa: E402
+from kaoda.measure import MeasureError  # noqa: E402
+
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"
 PERIOD = 976.5625e-9
+SPECTRUM_CYCLES = 2 ** 18
+SPECTRUM_BIN = 516
+WORST = "ff_1v32_125"
 
 
-def newest(pattern):
-    found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+def newest(pattern, holding=None):
+    found = sorted((path for path in RUNS.glob(pattern) if holding is None or holding in path.read_text()),
+                   key=lambda path: path.stat().st_mtime)
     if not found:
-        sys.exit(f"no {pattern} under {RUNS}; run make plots")
+        sys.exit(f"no {pattern} under {RUNS}" + (f" that holds {holding}" if holding else ""))
     return found[-1]
 
 
@@ -32,7 +38,7 @@ def columns(path, count):
 
 
 def waveform(out):
-    table = np.loadtxt(newest("kaoda.sim*/spec/waveform/tt/waveform.txt"), ndmin=2)
+    table = np.loadtxt(newest("*/spec/waveform/tt/waveform.txt"), ndmin=2)
     if table.shape[1] != 11:
         sys.exit(f"waveform.txt: {table.shape[1]} columns, expected 11")
     time, y, u2p, u2n, ready, u1p, u1n, vcmi, vdd, p1, p2 = table.T
@@ -58,7 +64,7 @@ def waveform(out):
 
 def loop_gain(out):
     frequency, (magnitude, phase, magnitude_cm, phase_cm) = columns(
-        newest("kaoda.sim*/spec/int1_loop/tt/loop_gain.txt"), 4)
+        newest("*/spec/int1_loop/tt/loop_gain.txt"), 4)
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     axes[0].semilogx(frequency, 20 * np.log10(magnitude), label="differential")
     axes[0].semilogx(frequency, 20 * np.log10(magnitude_cm), label="common mode")
@@ -69,7 +75,88 @@ def loop_gain(out):
     axes[1].semilogx(frequency, phase_cm, label="common mode")
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("Hz")
-    figure.suptitle("int1 loop gain in p2 at tt (schematic, int1_loop bench)", fontsize=10)
+    figure.suptitle("int1 loop gain in p2 at tt (extracted int1, int1_loop bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def parameters(corner):
+    """The model parameters that the sndr bench took from the block runs at `corner`."""
+    values = {}
+    for line in newest(f"*/spec/sndr/{corner}/model_parameters.txt").read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    return values
+
+
+def spectrum(out):
+    frequency = model.tone_hz(SPECTRUM_BIN, SPECTRUM_CYCLES)
+    changes = parameters("tt")
+    bits = model.run(SPECTRUM_CYCLES, changes, amplitude=0.5 * model.REFERENCE, frequency=frequency).bits
+    record = 2.0 * bits - 1.0
+    value = sndr.sndr_db(record, model.RATE, model.BAND, frequency, SPECTRUM_CYCLES)
+    window = sndr.window(SPECTRUM_CYCLES)
+    power = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+    # full scale is a sine of amplitude 1 in the windowed record
+    power /= (np.sum(window) / 2) ** 2
+    bins = np.arange(len(power)) * model.RATE / SPECTRUM_CYCLES
+    figure, axis = plt.subplots(figsize=(7, 4))
+    axis.semilogx(bins[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.5)
+    axis.axvline(model.BAND, color="grey", linewidth=0.5)
+    axis.set_xlim(10, model.RATE / 2)
+    axis.set_ylim(-180, 0)
+    axis.set_xlabel("Hz")
+    axis.set_ylabel("dBFS")
+    axis.set_title(f"model at tt, -6 dBFS at {frequency:.1f} Hz, {SPECTRUM_CYCLES} cycles: "
+                   f"SNDR {value:.1f} dB in 4 kHz", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def sndr_amplitude(out):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    levels = [int(level) for level in np.arange(-80, 1, 5)]
+    for corner in ("tt", WORST):
+        changes = parameters(corner)
+        values = []
+        for level in levels:
+            amplitude = float(10 ** (level / 20))
+            try:
+                values.append(model.sine_sndr(changes, SPECTRUM_CYCLES, SPECTRUM_BIN, amplitude))
+            except MeasureError:
+                # past full scale the loop overloads and the tone is no longer the largest peak
+                values.append(np.nan)
+        axis.plot(levels, values, marker="o", markersize=3, label=corner)
+    axis.axhline(76, color="grey", linewidth=0.5)
+    axis.set_xlabel("input amplitude (dBFS)")
+    axis.set_ylabel("SNDR in 4 kHz (dB)")
+    axis.set_title("model with its parameters from the block runs, seed 1", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def residuals(out):
+    rows = {"offset_residual": {}, "gain_residual": {}}
+    with open(newest("*/spec/values.csv", "offset_residual,")) as text:
+        for row in csv.DictReader(text):
+            if row["row"] in rows and " sample " in row["where"]:
+                corner, _, sample = row["where"].split()
+                rows[row["row"]].setdefault(corner, []).append((int(sample), float(row["value"])))
+    if not all(rows.values()):
+        sys.exit("values.csv holds no trim samples; run the trim bench first")
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5))
+    for axis, (name, limit, unit) in zip(axes, (("offset_residual", 0.5, "mV"), ("gain_residual", 0.2, "%"))):
+        for corner, points in sorted(rows[name].items()):
+            samples, values = zip(*sorted(points))
+            axis.plot(samples, values, marker="o", linestyle="none", markersize=3, label=corner)
+        axis.axhline(limit, color="red", linewidth=0.5)
+        axis.set_xlabel("mismatch sample")
+        axis.set_ylabel(f"|{name.split('_')[0]} after trim| ({unit})")
+        axis.set_ylim(0, limit * 1.1)
+        axis.legend(fontsize=7)
+    figure.suptitle("trim bench: model on each sample's block runs, calibrated by kaoda_digital", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -79,3 +166,6 @@ if __name__ == "__main__":
     folder.mkdir(exist_ok=True)
     waveform(folder / "waveform_tt.png")
     loop_gain(folder / "int1_loop_tt.png")
+    spectrum(folder / "spectrum_tt.png")
+    sndr_amplitude(folder / "sndr_amplitude.png")
+    residuals(folder / "trim_residuals.png")

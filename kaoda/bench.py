@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaoda import measure
+from kaoda import measure, model
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -432,6 +432,20 @@ def ideal_mean(stimulus):
     return STIMULI[stimulus] / FULL_SCALE
 
 
+def model_agreement(folder, run, mean):
+    """The model's mean over the same counted cycles, with its parameters from this corner's block runs."""
+    # kaoda.params runs its decks through this module, so it is imported here
+    from kaoda import params
+
+    changes, _ = params.extract(folder / "parameters")
+    if run.stimulus == "test":
+        result = model.run(run.cycles, changes, tdata="".join(str(bit) for bit in TEST_PATTERN))
+    else:
+        result = model.run(run.cycles, changes, dc=STIMULI[run.stimulus])
+    model_mean = model.mean(result.bits[SETTLE_CYCLES:run.cycles - 1])
+    return {"model_mean": model_mean, "model_gap_pct": 100 * abs(model_mean - mean)}
+
+
 def configure(kind):
     tolerance = TOLERANCES.get(os.environ.get("KAODA_TOLERANCE", "normal"))
     if tolerance is None:
@@ -473,6 +487,7 @@ def run_bench(kind):
         if kind == "mean400":
             mean = measure.bitstream_mean(counted)
             figures |= {"mean": mean, "error_pct": 100 * abs(mean - ideal_mean(run.stimulus))}
+            figures |= model_agreement(folder, run, mean)
         else:
             amplitude, _ = measure.sine_fit(counted, SINE_HZ * measure.PERIOD)
             figures |= {"amplitude": amplitude, "amplitude_error_pct": 100 * abs(amplitude - 0.5)}
@@ -489,7 +504,7 @@ def main(arguments):
         return 2
     try:
         run_bench(arguments[0])
-    except (BenchError, measure.MeasureError, OSError) as error:
+    except (BenchError, measure.MeasureError, model.ModelError, OSError) as error:
         # an '=' would read as a figure
         print("failed: " + str(error).replace("=", " is "))
         return 1
