@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all build netlist extracted model logic logic_bench logic_reset logic_synth pytest signoff test tt tolerance crossings plots clean
+.PHONY: all build netlist extracted model logic logic_bench logic_reset logic_synth flow flow_plot pytest signoff test tt tolerance crossings plots clean
 
 all: build
 
@@ -78,6 +79,16 @@ logic_synth: $(LOGIC_SOURCES)
 		select -assert-none $(NO_RESET_CELLS); stat" \
 		> $(LOGIC_BUILD)/synth.log 2>&1 || { tail -20 $(LOGIC_BUILD)/synth.log; exit 1; }
 	sed -n '/Printing statistics/,$$p' $(LOGIC_BUILD)/synth.log | grep -E 'cells|\$$_' | sort -k2 -u
+
+# kaoda_digital from RTL to a routed layout on the stock ihp-sg13g2 flow in
+# build/flow, timed at the kit's slow and fast corners (doc/notes/flow.rst)
+flow:
+	$(PYTHON) -m kaoda.flow --out build/flow
+
+# the routed layout of make flow (a generated file, committed with this generator)
+flow_plot:
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/ihp-sg13g2/kaoda_digital/base/6_final.gds \
+		$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/flow_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
