@@ -287,6 +287,12 @@ Synthesis check
 Yosys' own gates without ABC, and fails on any problem that ``check`` finds,
 on a latch, or on a flip-flop without an asynchronous reset.
 
+Flow
+~~~~
+
+The logic is placed, routed and timed by the stock OpenROAD flow, as
+doc/notes/flow.rst describes.
+
 Planted bug
 ~~~~~~~~~~~
 

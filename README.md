@@ -23,7 +23,7 @@ The loop is the half-gain, full-scale-feedback loop of Boser and Wooley. int1 ke
 
 ## Results
 
-Every figure below comes from `signoff run` in CI's own run (`.ci/run` on a clean clone with an empty HOME) at commit 5f688b2. int1 is simulated as its extracted layout in every bench of that run (signoff's Magic extraction with wiring capacitance, its split fingers merged again by `kaoda/reduce.py`), and the other blocks as schematics with estimated wire loads. The calibration logic has a first cut with its own benches (doc/notes/logic.rst) that signoff does not run yet, its flow is not built, and the real-number model (a first cut, doc/notes/model.rst) does not yet take its parameters from the block runs, so their rows print no figure.
+Every figure below comes from `signoff run` in CI's own run (`.ci/run` on a clean clone with an empty HOME) at commit 5f688b2. int1 is simulated as its extracted layout in every bench of that run (signoff's Magic extraction with wiring capacitance, its split fingers merged again by `kaoda/reduce.py`), and the other blocks as schematics with estimated wire loads. The calibration logic has a first cut with its own benches (doc/notes/logic.rst) that signoff does not run yet, its flow (doc/notes/flow.rst) was not in that run, and the real-number model (a first cut, doc/notes/model.rst) does not yet take its parameters from the block runs, so their rows print no figure.
 
 | row | limit | tt | ss_1v08_m40 | ff_1v32_125 |
 | --- | --- | --- | --- | --- |
@@ -51,7 +51,7 @@ kaoda_int1 is drawn and passes DRC and LVS (`signoff run signoff/kaoda_int1.toml
 
 ## Tools
 
-The project needs these tools on the machine, where the `chip` image puts them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5 for the real-number model and the logic bench, Icarus Verilog 13 for the reset test, Yosys with read_slang for the logic's synthesis check, Python 3 with numpy and pytest (installed by `.ci/run`), KLayout's Python module in `$PYTHON_EXE` for the layout script, GNU make and patch, and `signoff`, the sign-off command. `signoff` runs every bench of a configuration in `signoff/` at the corners of its locked limits (`signoff/kaoda.limits.toml`, `signoff/kaoda_int1.limits.toml`), runs DRC, LVS and extraction on drawn cells, and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
+The project needs these tools on the machine, where the `chip` image puts them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5 for the real-number model and the logic bench, Icarus Verilog 13 for the reset test, Yosys with read_slang for the logic's synthesis check, Python 3 with numpy and pytest (installed by `.ci/run`), KLayout's Python module in `$PYTHON_EXE` for the layout script, OpenROAD-flow-scripts in `$FLOW_HOME` with openroad, OpenSTA (`sta`) and KLayout for the logic's flow, GNU make and patch, and `signoff`, the sign-off command. `signoff` runs every bench of a configuration in `signoff/` at the corners of its locked limits (`signoff/kaoda.limits.toml`, `signoff/kaoda_int1.limits.toml`), runs DRC, LVS and extraction on drawn cells, and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -60,6 +60,8 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 | `make test` | the test command: builds (elaborates every cell with the kit's models and draws int1), runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make model` | builds the real-number model in its Verilator testbench (build/model), which `python3 -m kaoda.model` runs |
 | `make logic` | the calibration logic's bench around the model (Verilator), its reset test (Icarus) and its synthesis check (Yosys); doc/notes/logic.rst |
+| `make flow` | the calibration logic from RTL to a routed layout on the stock ihp-sg13g2 OpenROAD flow in build/flow, timed at the kit's slow and fast corners (bench flow); doc/notes/flow.rst |
+| `make flow_plot` | draws the routed layout of `make flow` into doc/plots/flow_layout.png |
 | `make tt` | the main job at the typical corner: the whole modulator on transistors converting +0.15 V, -0.15 V and the half-scale test bitstream for 400 counted cycles (bench mean400) |
 | `make layout` | draws int1 into build/gds/kaoda_int1.gds and writes the schematics that LVS compares with it |
 | `make tolerance` | once: the whole-modulator rows and int1's coefficients at tt again with tighter tolerances |
