@@ -117,9 +117,9 @@ die                      539 um square   core 503 um square
 CPU time                 709 s           404 s of wall time on two threads
 =======================  ==============  ==========================================
 
-The flow bench (``signoff sim signoff/kaoda.toml flow``) gave the same
-figures in 632 s of CPU time and 361 s of wall time, on the same machine,
-which other jobs shared.
+Two runs of the flow bench (``signoff sim signoff/kaoda.toml flow``) gave
+the same figures in 615 and 632 s of CPU time and 349 and 361 s of wall time,
+on the same machine, which other jobs shared.
 
 The worst setup path runs from y into its flip-flop, and so only the input
 delay of y sets it. The longest path between flip-flops, into dout through
