@@ -437,6 +437,7 @@ def model_agreement(folder, run, mean):
     # kaoda.params runs its decks through this module, so it is imported here
     from kaoda import params
 
+    (folder / "parameters").mkdir(exist_ok=True)
     changes, _ = params.extract(folder / "parameters")
     if run.stimulus == "test":
         result = model.run(run.cycles, changes, tdata="".join(str(bit) for bit in TEST_PATTERN))
