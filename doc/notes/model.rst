@@ -473,17 +473,54 @@ including the signs of both offsets and the corner's capacitors; and that a
 short, garbled or missing input fails. ``python3 -m pytest -q
 tests/test_params.py`` passed all 29 tests in 0.2 s.
 
-Not done yet
-------------
+The trim bench
+--------------
 
-The trim and mean400 benches do not call ``extract`` yet, so the residual
-and agreement rows still have no figure. The OTA noise powers come from
-.noise and are estimates. The sndr figures above were taken with no mismatch
-drawn, because the sndr row has no samples. ``extract`` was run once by hand
-on mismatch sample 1 at tt, with the header and netlist of a sampled signoff
-run. It read offset_normal_mv 0.273, as int1_coefficients does for that
-sample, ota2_offset_mv 0.313 and comp_offset_mv -3.125, and the model gave
-77.18 to 77.78 dB over seeds 1 to 5. The comparator has
-no noise or hysteresis, and the model knows nothing of settling, slew or
-charge injection that depends on the signal. The calibration logic will join
-the model in the same Verilator binary.
+``python3 -m kaoda.trim`` is the trim bench of signoff/kaoda.toml, run for 20
+mismatch samples at each corner. For its sample it calls ``extract`` (with
+the comparator search at the full 12 halvings, because the comp_offset row
+reads it too), gives the model the sample's seed for its noise, and runs
+``tb/kaoda_trim_tb.sv`` (``make trim``), which holds kaoda_digital and the
+model in one Verilator binary. The testbench releases reset, raises ready,
+waits for cal_done, then converts 0, +0.3 and -0.3 V in normal mode and
+averages 128 corrected outputs of each after 8 that it lets go by. Last it
+counts the ones of y over 65536 cycles at zero input, which is the offset
+before trim. The bench prints:
+
+=====================  ===========================================================
+figure                 meaning
+=====================  ===========================================================
+offset_residual_mv     magnitude of the corrected output at zero input, in mV at the
+                       input (dout reads x / 0.6 V of ±2^21)
+gain_residual_pct      magnitude of the corrected slope between ±0.3 V against 1
+offset_after_mv,       the same, signed
+gain_after_pct
+offset_before_mv       the bitstream's mean at zero input times 600 mV, signed
+offset_gap_mv,         int1's test-mode offset less its normal-mode one, and the
+gain_gap_pct           same for the input coefficient (rows int1_offset_gap and
+                       int1_gain_gap)
+comp_offset_mv         the comparator's own offset (row comp_offset)
+=====================  ===========================================================
+
+The words measure the test mode and correct the normal mode, so what is left
+after trim is the gap between the modes, the counting error of 1/8192 and
+noise. ``tests/test_trim.py`` runs the testbench with a normal-mode offset
+0.1 mV and an input coefficient 0.1% away from the test mode's and requires
+0.1 mV and 0.1% back, within 0.03 mV and 0.02%.
+
+Agreement with the transistors
+------------------------------
+
+mean400 calls ``extract`` at its corner once the transistors have run, and
+runs the model for the same cycles and stimulus (the 1110 tdata pattern, or
+±0.15 V), with every noise source on and seed 1. model_gap_pct is the
+distance between the two means over the same 400 counted cycles, in % of
+full scale, so one bit is 0.5%.
+
+Limits of the model
+-------------------
+
+The OTA noise powers come from .noise and are estimates. The sndr bench runs
+with no mismatch drawn, because the sndr row has no samples. The comparator
+has no noise or hysteresis, and the model knows nothing of settling, slew or
+charge injection that depends on the signal.
