@@ -54,16 +54,18 @@ POWERUP_MAX_STEP_NS = 5.0
 class Tolerance:
     """Step control of the long transients.
 
-    Breakpoints every `spacing` ns across each window (ns into the cycle)
-    hold the step to tens of ps from the fall of p2 until y has settled, and
-    across the rise of p2, where the comparator resets. A larger step there
-    decides the latch by numerics (doc/notes/modulator.rst). The rise of p1,
-    where every switch of both integrators turns, gets breakpoints at
-    `scale` times the spacing, because a step there once carried the SR
-    latch over. Each attempt at a segment takes another output step and
-    shifts the breakpoints, so that a failed segment is run again on other
-    time points, and the last attempt also drops the long runs' tolerances
-    for the configuration's own (`last_options`).
+    The step is held to tens of ps across each window (ns into the cycle):
+    from the fall of p2 until y has settled, across the rise of p2, where
+    the comparator resets, and across the rise of p1, where every switch of
+    both integrators turns. A larger step there decides the latch by
+    numerics (doc/notes/modulator.rst). With `limiter_ns` set, two
+    breakpoints open each window and sine bursts of that period, times the
+    window's `scale`, hold the step through it (`step_limiter`). Without it,
+    breakpoints every `spacing_ns` times `scale` run across the window. Each
+    attempt at a segment takes another output step and shifts the windows,
+    so that a failed segment is run again on other time points, and the
+    last attempt also drops the long runs' tolerances for the
+    configuration's own (`last_options`).
     """
 
     options: str
@@ -72,6 +74,7 @@ class Tolerance:
     spacing_ns: float
     last_options: str = ""
     windows: tuple = ((967.0, 969.4, 1), (490.8, 492.8, 1), (2.0, 5.0, 2.5))
+    limiter_ns: float = 0.0
 
     def attempts(self):
         count = len(self.steps_ns)
@@ -80,11 +83,15 @@ class Tolerance:
 
 
 # The configuration's reltol of 1e-4 costs about twice the CPU of 1e-3.
-# tight is the configuration's own tolerance with half the breakpoint
-# spacing and a smaller step, run once to show that the figures hold.
+# normal holds the step to about 36 ps across the fall of p2, because 50 ps
+# there stalled twice in one mean400 run at ff_1v32_125.
+# tight is the configuration's own tolerance with breakpoints every 50 ps
+# across the windows and a smaller step, run once to show that the figures
+# hold. KLU spends about 5% less CPU than Sparse on the same time points.
 TOLERANCES = {
-    "normal": Tolerance("reltol=1e-3 chgtol=1e-13 vntol=5e-5 abstol=1e-11",
-                        (50.0, 43.0, 37.0, 31.0), (0.0, 0.025, 0.05, 0.075), 0.1),
+    "normal": Tolerance("reltol=1e-3 chgtol=1e-13 vntol=5e-5 abstol=1e-11 klu",
+                        (50.0, 43.0, 37.0, 31.0), (0.0, 0.025, 0.05, 0.075), 0.1,
+                        windows=((967.0, 969.4, 0.7), (490.8, 492.8, 1), (2.0, 5.0, 2.5)), limiter_ns=0.23),
     "tight": Tolerance("", (20.0, 17.0, 14.0, 11.0), (0.0, 0.0125, 0.025, 0.0375), 0.05),
 }
 
@@ -218,22 +225,57 @@ def stimulus_lines(run, start_ns, stop_ns):
     raise BenchError(f"unknown stimulus {run.stimulus!r}")
 
 
+def window_starts(tolerance, start_ns, stop_ns, shift_ns):
+    """(start in the segment, first, last, scale) of every window that the segment reaches."""
+    found = []
+    for cycle in range(int(start_ns // PERIOD_NS), int(stop_ns // PERIOD_NS) + 1):
+        for first, last, scale in tolerance.windows:
+            found.append((cycle * PERIOD_NS + first + shift_ns - start_ns, first, last, scale))
+    return found
+
+
 def breakpoints(tolerance, start_ns, stop_ns, shift_ns):
     """A PWL source whose corners force time points across every decision and reset in the segment."""
     times = []
-    first_cycle = int(start_ns // PERIOD_NS)
-    last_cycle = int(stop_ns // PERIOD_NS)
-    for cycle in range(first_cycle, last_cycle + 1):
-        for first, last, scale in tolerance.windows:
-            spacing = scale * tolerance.spacing_ns
-            count = int(round((last - first) / spacing))
-            times += [cycle * PERIOD_NS + first + shift_ns + index * spacing - start_ns
-                      for index in range(count + 1)]
+    for when, first, last, scale in window_starts(tolerance, start_ns, stop_ns, shift_ns):
+        spacing = scale * tolerance.spacing_ns
+        count = 1 if tolerance.limiter_ns else int(round((last - first) / spacing))
+        times += [when + index * spacing for index in range(count + 1)]
     times = sorted({round(when, 4) for when in times if 0 < when < stop_ns - start_ns})
     if not times:
         return []
     text = " ".join(f"{when:.4f}n {(index % 2) * 1e-3:g}" for index, when in enumerate(times))
     return [f"vbreak breakpoints 0 pwl(0 0 {text})", "rbreak breakpoints 0 1meg"]
+
+
+def step_limiter(tolerance, start_ns, shift_ns):
+    """Sine bursts across each window on two dummy capacitors.
+
+    ngspice bounds the step by the truncation error of every charge, so a
+    burst holds the step through the window without the restart at a tenth
+    of the spacing that follows every breakpoint. On a 10 V offset the bound
+    of one burst depends on its phase only through the third derivative, and
+    the second burst, a quarter period later, covers the first one's slack,
+    which keeps the step within about 15% of its mean and avoids most
+    rejected time points. Each burst is a whole number of half periods, so
+    it starts and ends at the offset."""
+    if not tolerance.limiter_ns:
+        return []
+    phase = f"(time+{start_ns:.4f}e-9-{PERIOD_NS}e-9*floor((time+{start_ns:.4f}e-9)/{PERIOD_NS}e-9))"
+    lines = []
+    for index, delay in enumerate((0.0, 0.25)):
+        bursts = []
+        for first, last, scale in tolerance.windows:
+            period = tolerance.limiter_ns * scale
+            halves = max(1, round(2 * (last - first) / period))
+            begin = first + shift_ns + delay * period
+            end = begin + halves * period / 2
+            bursts.append(f"u({phase}-{begin:.4f}e-9)*u({end:.4f}e-9-{phase})"
+                          f"*sin({2 * math.pi / period:.8g}e9*({phase}-{begin:.4f}e-9))")
+        # the nodes are not called limit, which ngspice reads as its function
+        lines += [f"bstep{index} step_window{index} 0 v=10+{'+'.join(bursts)}",
+                  f"cstep{index} step_window{index} 0 1p"]
+    return lines
 
 
 def check_vectors(run):
@@ -268,6 +310,7 @@ def write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial):
              *fixture_sources(start_ns, run.supply, run.supply_digital),
              *stimulus_lines(run, start_ns, stop_ns),
              *breakpoints(run.tolerance, start_ns, stop_ns, shift_ns),
+             *step_limiter(run.tolerance, start_ns, shift_ns),
              *[f".ic {node}={value:.10g}" for node, value in (initial or {}).items()],
              ".control", *control, ".endc", ".end"]
     deck = folder / f"segment{index}.sp"

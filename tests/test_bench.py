@@ -94,8 +94,9 @@ def test_segments_cover_the_run_and_cut_in_the_gap():
     assert all(length == pytest.approx(bench.SEGMENT_CYCLES * PERIOD_NS) for length in lengths)
 
 
-def test_breakpoints_lie_in_the_windows():
-    tolerance = bench.TOLERANCES["normal"]
+@pytest.mark.parametrize("name", ["normal", "tight"])
+def test_breakpoints_lie_in_the_windows(name):
+    tolerance = bench.TOLERANCES[name]
     start = 16 * PERIOD_NS + bench.CUT_NS
     lines = bench.breakpoints(tolerance, start, start + 3 * PERIOD_NS, 0.05)
     times = [time for time, _ in pwl_points(lines[0])[1:]]
@@ -103,9 +104,35 @@ def test_breakpoints_lie_in_the_windows():
     phases = [(time + start) % PERIOD_NS for time in times]
     assert all(any(first + 0.05 - 1e-6 <= phase <= last + 0.05 + 1e-6 for first, last, _ in tolerance.windows)
                for phase in phases)
-    per_cycle = sum(round((last - first) / (scale * tolerance.spacing_ns)) + 1
-                    for first, last, scale in tolerance.windows)
+    if tolerance.limiter_ns:
+        per_cycle = 2 * len(tolerance.windows)
+    else:
+        per_cycle = sum(round((last - first) / (scale * tolerance.spacing_ns)) + 1
+                        for first, last, scale in tolerance.windows)
     assert len(times) == 3 * per_cycle
+
+
+def test_step_limiter_bursts_only_inside_the_windows():
+    tolerance = bench.TOLERANCES["normal"]
+    start, shift = 16 * PERIOD_NS + bench.CUT_NS, 0.05
+    lines = bench.step_limiter(tolerance, start, shift)
+    sources = [line for line in lines if line.startswith("b")]
+    assert len(sources) == 2
+    names = {"u": lambda value: float(value > 0), "floor": np.floor, "sin": np.sin}
+    for delay, source in zip((0.0, 0.25), sources):
+        expression = source.split("v=", 1)[1]
+        level = lambda time_ns: eval(expression, names | {"time": time_ns * 1e-9})  # noqa: E731
+        for time_ns in np.arange(0.0, 2 * PERIOD_NS, 0.05):
+            phase = (time_ns + start) % PERIOD_NS
+            if not any(first + shift <= phase <= last + shift + scale * tolerance.limiter_ns
+                       for first, last, scale in tolerance.windows):
+                assert level(time_ns) == 10
+        for first, last, scale in tolerance.windows:
+            # at the offset where it opens, a full swing inside
+            begin = first + shift + delay * scale * tolerance.limiter_ns - start % PERIOD_NS + PERIOD_NS
+            swing = [abs(level(begin + offset) - 10) for offset in np.arange(0.0, last - first, 0.005)]
+            assert swing[0] < 0.01 and max(swing) > 0.99
+    assert bench.step_limiter(bench.TOLERANCES["tight"], start, shift) == []
 
 
 def test_ideal_means():

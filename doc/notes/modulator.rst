@@ -28,7 +28,7 @@ each segment as soon as it ends, and once more on the whole record.
 
 A segment that stalls with "timestep too small", or whose decisions fail the
 check, is run again from the same state with another output step and with its
-breakpoints shifted by 25 ps, up to four attempts, so a stall costs one
+windows shifted by 25 ps, up to four attempts, so a stall costs one
 segment and not the run. The log and deck of each failed attempt stay in the
 run's folder as segmentN.attemptM, and the bench prints one line for each
 (stall or rejected) and their counts as stalls and rejected_segments. Any
@@ -64,7 +64,8 @@ y = 0 to y = 1 while u2 was -289 mV. The fix is a PWL source whose corners put
 breakpoints every 100 ps from 967.0 to 969.4 ns into each cycle (p2 falls from
 966.56 to 968.56 ns) and from 490.8 to 492.8 ns (p2 rises from 490.28 ns).
 After each breakpoint ngspice restarts at a tenth of the spacing, so the step
-stays under about 50 ps while the latch regenerates. In a short run with the
+stayed under about 50 ps while the latch regenerated. A step limiter now does
+the same at less cost (see Run time). In a short run with the
 windows narrowed to 967.8 to 969.4 and 491.3 to 492.7 ns, 9 of 41 decisions
 at tt and 7 of 41 at ff_1v32_125 went against u2 (up to 410 mV): at tt, y
 fell in a 0.37 ns step that ended at 967.8 ns, before clkc had risen. The
@@ -85,39 +86,146 @@ stalled at the same time point with steps of 50, 42.5 and 35 ns, because the
 breakpoints, not the step, set the time points there. Each attempt therefore
 shifts the breakpoints as well.
 
-**Run time.** At the configuration's reltol of 1e-4 a cycle costs two to three
-times the CPU, so the long runs use reltol 1e-3, chgtol 1e-13, vntol 50 uV and
-abstol 10 pA after the header's options, with an output step of 50 ns. In
-CI's run at commit 8b478b1 a mean400 cycle took 360 to 373 time points and
-1.47 to 1.62 s of CPU at the three corners, with up to sixteen runs sharing
-the eight cores. ngspice evaluates the devices on two threads unless told
-otherwise, which cost about a third more CPU for the same run (12.5 s
-against 9.3 s for seven cycles); every run now takes one.
+Run time
+--------
+
+Almost all of a run's CPU is device evaluation (27 of 32 s in a 20-cycle
+segment), so the CPU follows the Newton iterations, about 3.3 to 3.6 a time
+point. At the configuration's reltol of 1e-4 a cycle costs two to three times
+the CPU, so the long runs use reltol 1e-3, chgtol 1e-13, vntol 50 uV and
+abstol 10 pA after the header's options, with an output step of 50 ns, and
+they solve with KLU, which spends about 5% less of the run on factoring and
+solving than Sparse on the same time points. ngspice evaluates the devices on
+two threads unless told otherwise, which cost about a third more CPU for the
+same run (12.5 s against 9.3 s for seven cycles). Every run now takes one.
+
+The windows used to hold the step with breakpoint trains, every 100 ps across
+both edges of p2 and every 250 ps across the rise of p1. After each
+breakpoint ngspice drops to first order and restarts at a tenth of the gap to
+the next one, so every gap cost four time points (steps of 10, 20, 40 and
+30 ps) whatever the spacing, and 283 of a cycle's 363 time points fell in the
+7.4 ns of windows. In CI's run at commit 8b478b1 a mean400 cycle took 360 to
+373 time points and 1.47 to 1.62 s of CPU at the three corners, with up to
+sixteen runs sharing the eight cores.
+
+Now two breakpoints open each window, and two B sources drive sine bursts
+onto dummy 1 pF capacitors across it (``step_limiter`` in ``kaoda/bench.py``).
+ngspice bounds each step by the truncation error of every charge, and for a
+sine that bound is a fixed fraction of the period. The bursts ride on 10 V,
+so that the charge and not the current sets the tolerance, and the second
+burst runs a quarter period behind the first, so that one of them is always
+near its tightest bound. The period is 0.161 ns across the fall of p2,
+0.23 ns across its rise and 0.575 ns across the rise of p1. Once past the two
+opening breakpoints, the step then stays at 33 to 40 ps across the fall of p2
+and at 22 to 58 ps across its rise, where the trains gave 10 to 53 ps, and
+under 145 ps across the rise of p1, where they gave up to 130 ps. Each burst is a whole number of half periods, and
+the bursts shift with each attempt as the breakpoints do. The tight settings
+of ``make tolerance`` keep the breakpoint trains, so that run also checks the
+limiter against the old way of holding the step.
+
+We compared the settings on one 20-cycle segment at tt with +0.15 V, started
+from the same state at cycle 46, with the drawn int1. A scratch script outside
+the repository wrote the decks with ``kaoda.bench`` and changed one setting at
+a time, with up to three runs sharing the machine, so the CPU figures carry
+some noise and the Newton iterations are the steadier measure. The u2 gap is
+the largest difference of u2 0.5 ns before a fall of p2 against the tight
+settings over the same 20 cycles.
+
+=========================================  ==========  ==========  =========  ========
+setting                                    points      Newton      CPU        u2 gap
+                                           a cycle     iterations  s a cycle  mV
+                                                       a cycle
+=========================================  ==========  ==========  =========  ========
+breakpoint trains, Sparse (before)         363         1250        1.63       0.68
+breakpoint trains, KLU                     363         1250        1.48       0.68
+trains every 125 ps (312 ps at p1)         318         1128        1.39       3.56
+one burst, 0.6 ns, no offset               228         1008        1.23       1.10
+the same, a breakpoint at each burst end   234         1006        1.45       1.35
+one burst, 0.8 ns, no offset               203         945         1.08       1.67
+two bursts, 0.6 ns, no offset              283         1224        1.51       1.60
+one burst, steps near 50 ps, trap          215         902         1.01       1.98
+two bursts on 10 V, 0.23 ns                226         887         1.19       0.98
+the same, 0.161 ns across the fall (now)   247         936         1.23-1.37  0.97
+tight settings                             903         3299        3.80       0
+=========================================  ==========  ==========  =========  ========
+
+All of these checked their 20 decisions, none against u2, with the same bits
+as the tight run. Without any window the segment stalled in its sixth cycle
+after y lost its level. A single burst bounds the step tightly only near its
+zero crossings, so the step grew towards each peak and about 55 time points
+a cycle were rejected; the offset and the second burst brought that down to
+about 20. A longer period saves little, because the larger steps need more
+iterations each. The trapezoidal rule needed the fewest iterations but was
+left out, because the benches keep the configuration's Gear integration. Run
+alone one after the other, the segment with the trains and Sparse took 1.56
+and 1.64 s of CPU a cycle, and with the step limiter and KLU 1.02 s (0.23 ns
+in every window) and 1.23 and 1.37 s (as now). The CPU of a run moves by
+about 10% with the load that the other work puts on the machine, so the
+iterations (1250 against 936 a cycle, 25% fewer) are the better guide.
+
+With 0.23 ns in every window, the full runs at tt read 0.25, -0.25 and 0.5
+with no stall and no rejected segment (229 to 234 time points and 1.09 to
+1.12 s of CPU a cycle), ss_1v08_m40 read 0.5 for the test bitstream and 0.25
+for +0.15 V, the latter with three rejected segments as in CI's runs at
+5f688b2 and f1bc233, and ff_1v32_125 read 0.255 for +0.15 V but stalled twice,
+at 968.04 and 968.06 ns into cycles 103 and 394 ("trouble with node
+xdut.xbias.vbn"), while the breakpoint trains had met no stall there. Both
+stalled segments ran through with 0.161 ns across the fall of p2, and also
+with 0.18 ns in every window, so the fall of p2 now has the shorter period.
+The runs with the present settings (``signoff sim signoff/kaoda.toml mean400
+--corner C --at stimulus=S``, drawn int1, three runs at a time on the shared
+machine):
+
+=====================  ======  =========  =======  ======  ========  =========  =========
+corner, stimulus       mean    error      checked  stalls  rejected  points     CPU s
+                                                           segments  a cycle    a cycle
+=====================  ======  =========  =======  ======  ========  =========  =========
+tt, +0.15 V            0.25    0 %        397      0       0         249.7      1.16
+tt, -0.15 V            -0.25   0 %        397      0       0         250.0      1.24
+tt, test               0.5     0 %        397      0       0         254.9      1.27
+ss_1v08_m40, test      0.5     0 %        405      0       0         249.3      1.15
+ff_1v32_125, +0.15 V   0.255   0.5 %      399      0       0         245.7      1.17
+=====================  ======  =========  =======  ======  ========  =========  =========
+
+The sine at tt read an amplitude error of 0.052 % (257 decisions checked, no
+stall, 250.8 time points and 1.27 s a cycle), supply_current 187.94 uA and
+the waveform bench checked its 20 decisions, each with no stall and no
+rejected segment. Not run with the present settings: mean400 at ss_1v08_m40
+with +0.15 V and -0.15 V, at ff_1v32_125 with -0.15 V and the test bitstream,
+and the sine and supply at the tight tolerance. The step limiter brings a
+mean400 cycle from 1250 to about 940 Newton iterations, which is short of
+the 35 to 40% cut that the added benches need.
 
 Tolerances tightened
 --------------------
 
 ``make tolerance`` runs the whole-modulator rows and int1_coefficients at tt
-with the configuration's reltol of 1e-4 (no long-run options), breakpoints
-every 50 ps in place of 100 ps and output steps of 20 to 11 ns. Against the
-normal settings (schematic, tt):
+with the configuration's reltol of 1e-4 (no long-run options), Sparse,
+breakpoint trains every 50 ps across the windows in place of the step limiter
+and output steps of 20 to 11 ns. Against the normal settings at tt:
 
-=====================  =====================  ==========================  =====================
-figure                 normal                 tight                       tight run's commit
-=====================  =====================  ==========================  =====================
-mean400 +0.15 V        0 % (mean 0.25)        0 % (mean 0.25)             8b478b1
-mean400 -0.15 V        0 % (mean -0.25)       0 % (mean -0.25)            8b478b1
-mean400 test           0 % (mean 0.5)         0 % (mean 0.5)              8b478b1
-sine_amplitude         0.0243 %               0.0298 %                    8b478b1
-supply_current         187.83 uA              187.78 uA                   8b478b1
-int1_offset_gap        -0.0165 to 0.0152 mV   -0.0165 to 0.0168 mV        8b478b1
-int1_gain_gap          -0.0014 to 0.0018 %    -0.0014 to 0.0005 %         8b478b1
-=====================  =====================  ==========================  =====================
+=====================  =====================  ==========================  ==========================
+figure                 normal                 tight                       runs
+=====================  =====================  ==========================  ==========================
+mean400 +0.15 V        0 % (mean 0.25)        0 % (mean 0.25)             step limiter, drawn int1
+mean400 -0.15 V        0 % (mean -0.25)       0 % (mean -0.25)            step limiter, drawn int1
+mean400 test           0 % (mean 0.5)         0 % (mean 0.5)              step limiter, drawn int1
+sine_amplitude         0.0243 %               0.0298 %                    8b478b1, schematic
+supply_current         187.83 uA              187.78 uA                   8b478b1, schematic
+int1_offset_gap        -0.0165 to 0.0152 mV   -0.0165 to 0.0168 mV        8b478b1, schematic
+int1_gain_gap          -0.0014 to 0.0018 %    -0.0014 to 0.0005 %         8b478b1, schematic
+=====================  =====================  ==========================  ==========================
 
-The normal figures are CI's run at 8b478b1; int1's gaps are over mismatch
-samples 1 to 4 in both. The tight mean400 runs took 4.13 to 4.15 s of CPU a
-cycle with about 920 time points, and the tight sine 4.09 s a cycle. Every
-tight run checked all its decisions and met no stall. An earlier set of tight
+The mean400 rows come from ``signoff sim signoff/kaoda.toml mean400 --corner
+tt --at stimulus=S``, one stimulus a run, with and without
+``KAODA_TOLERANCE=tight``, on the commit that brought the step limiter and
+with the drawn int1 (the normal runs are in the table under Run time). The
+tight runs took 4.14 to 4.23 s of CPU a cycle with 906 to 910 time points,
+checked 400, 398 and 402 decisions and met no stall and no rejected segment.
+The other rows are from commit 8b478b1 with int1 as schematic, where the
+normal figures are CI's run and int1's gaps are over mismatch samples 1 to 4
+in both. The tight sine then took 4.09 s a cycle. The sine and supply rows
+were not run tight again with the step limiter. An earlier set of tight
 mean400 runs at commit 301816b (the comparator's small input pair, no window
 at p1's rise) read 0, 0 and 0.5 % (mean 0.495 for the test bitstream).
 

@@ -45,7 +45,7 @@ Every figure below comes from `signoff run` in CI's own run (`.ci/run` on a clea
 | int1_extracted_phase_margin (deg), `signoff/kaoda_int1.toml` | ≥ 60 | 90.6 | 74.5 | 83.2 |
 | sndr, trim, model_agreement, logic and flow rows | | | | not built yet (signoff/pending) |
 
-The mean400 error is |mean - ideal| of 400 counted bits, in steps of 0.5% of full scale (one bit in 400); the ideal means are +0.25, -0.25 and +0.5. Every whole-modulator run checked each of its 397 to 404 decisions against u2 and met no stall; one run (ss_1v08_m40, +0.15 V) ran three segments again after y left its level in mid-cycle, which the check caught (doc/notes/modulator.rst). The same three mean400 cases at tt with the configuration's reltol of 1e-4, half the breakpoint spacing and a 20 ns step (`make tolerance` at commit 8b478b1, int1 as schematic) read 0%, 0% and 0%, and the sine 0.030%. The drawn int1 moves the test-mode offset against normal mode by about -0.13 mV and the input coefficient by about +0.027% against the schematic's ±0.02 mV and ±0.002% (doc/notes/layout.rst); both stay inside their rows.
+The mean400 error is |mean - ideal| of 400 counted bits, in steps of 0.5% of full scale (one bit in 400); the ideal means are +0.25, -0.25 and +0.5. Every whole-modulator run checked each of its 397 to 404 decisions against u2 and met no stall; one run (ss_1v08_m40, +0.15 V) ran three segments again after y left its level in mid-cycle, which the check caught (doc/notes/modulator.rst). The same three mean400 cases at tt with the configuration's reltol of 1e-4, breakpoints every 50 ps across the windows and a 20 ns step (`make tolerance` at commit 8b478b1, int1 as schematic) read 0%, 0% and 0%, and the sine 0.030%. With the drawn int1, and the step limiter in the normal runs, the three tight mean400 cases again read 0%, 0% and 0% (doc/notes/modulator.rst). The drawn int1 moves the test-mode offset against normal mode by about -0.13 mV and the input coefficient by about +0.027% against the schematic's ±0.02 mV and ±0.002% (doc/notes/layout.rst); both stay inside their rows.
 
 kaoda_int1 is drawn and passes DRC and LVS (`signoff run signoff/kaoda_int1.toml`: SIGNOFF PASS, area 75153 um², its locked row on Magic's extraction finger by finger). `make crossings` ran the block benches at the five crossings beyond the corners (doc/crossings.rst, schematic); its three misses stand in signoff/pending.
 
