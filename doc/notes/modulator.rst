@@ -184,15 +184,21 @@ tt, +0.15 V            0.25    0 %        397      0       0         249.7      
 tt, -0.15 V            -0.25   0 %        397      0       0         250.0      1.24
 tt, test               0.5     0 %        397      0       0         254.9      1.27
 ss_1v08_m40, test      0.5     0 %        405      0       0         249.3      1.15
+ss_1v08_m40, +0.15 V   0.25    0 %        401      1       2         247.0      1.44
 ff_1v32_125, +0.15 V   0.255   0.5 %      399      0       0         245.7      1.17
+ff_1v32_125, -0.15 V   -0.25   0 %        399      0       0         245.7      1.24
+ff_1v32_125, test      0.5     0 %        406      0       0         250.9      1.25
 =====================  ======  =========  =======  ======  ========  =========  =========
 
 The sine at tt read an amplitude error of 0.052 % (257 decisions checked, no
 stall, 250.8 time points and 1.27 s a cycle), supply_current 187.94 uA and
 the waveform bench checked its 20 decisions, each with no stall and no
-rejected segment. Not run with the present settings: mean400 at ss_1v08_m40
-with +0.15 V and -0.15 V, at ff_1v32_125 with -0.15 V and the test bitstream,
-and the sine and supply at the tight tolerance. The step limiter brings a
+rejected segment. At ss_1v08_m40 with +0.15 V, y left its level in mid-cycle
+after the decisions of cycles 70 and 395, the event that CI's runs met there,
+and a third one (568.6 ns into cycle 300, during p2 with the latch quiet)
+ended in a stall rather than a flip. Each cost one segment, and no decision
+went against u2. Not run with the present settings: mean400 at
+ss_1v08_m40 with -0.15 V, and the sine and supply at the tight tolerance. The step limiter brings a
 mean400 cycle from 1250 to about 940 Newton iterations, which is short of
 the 35 to 40% cut that the added benches need.
 
