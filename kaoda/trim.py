@@ -23,9 +23,9 @@ REFERENCE_MV = 600.0
 LEVELS = (0.0, 0.3, -0.3)
 PRINTED = ("calibration_cycles", "cal_error", "offset_word", "gain_word", "output_0", "output_1", "output_2",
            "raw_ones", "raw_cycles")
-# the comp_offset row reads this sample's comparator search, so it keeps the
-# bench's own resolution of 20 uV
-COMPARATOR_HALVINGS = 12
+# The comp_offset row reads this sample's comparator search, so it takes 10
+# halvings of 80 mV (78 uV) where the model alone would need 6.
+COMPARATOR_HALVINGS = 10
 LINE = re.compile(r"(\w+) = (\S+)")
 
 

@@ -478,8 +478,8 @@ The trim bench
 
 ``python3 -m kaoda.trim`` is the trim bench of signoff/kaoda.toml, run for 20
 mismatch samples at each corner. For its sample it calls ``extract`` (with
-the comparator search at the full 12 halvings, because the comp_offset row
-reads it too), gives the model the sample's seed for its noise, and runs
+the comparator search at 10 halvings of 80 mV, 78 uV, because the
+comp_offset row reads it too), gives the model the sample's seed for its noise, and runs
 ``tb/kaoda_trim_tb.sv`` (``make trim``), which holds kaoda_digital and the
 model in one Verilator binary. The testbench releases reset, raises ready,
 waits for cal_done, then converts 0, +0.3 and -0.3 V in normal mode and
