@@ -144,12 +144,14 @@ crossings:
 clean:
 	rm -rf build
 
-# Datasheet plots (generated files, committed with this generator) from the
-# runs of the last `make signoff`, or of RUNS, a build/signoff folder of
-# another clone
+# Datasheet plots (generated files, committed with this generator): the
+# waveform and int1 loop from runs made here, the model and trim plots from
+# the sndr and trim benches of the last `make signoff`, or of RUNS, the
+# build/signoff folder of another clone
 RUNS ?= build/signoff
 plots: model
-	$(PYTHON) doc/plots.py $(RUNS)
+	signoff sim signoff/kaoda.toml waveform int1_loop --corner tt
+	$(PYTHON) doc/plots.py build/signoff $(RUNS)
 
 # the drawn int1, for signoff/kaoda_int1.toml, and the schematics it is compared
 # with: kaoda_int1 and kaoda_ota without the estimated wire loads that the drawn

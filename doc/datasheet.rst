@@ -124,3 +124,96 @@ cal_done to the first valid output        392 to 519            0.38 to 0.51 ms
 The corrected output is dout = sat24((dec - 256·offset_word)·8192/gain_word),
 where dec is the sinc3 output, ±2^21 for ±0.6 V. Calibration runs again
 whenever ready falls and on each rising edge of cal_start.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from CI's ``signoff run`` at commit aefc1b9. The source
+column says what was simulated: "extracted" means int1 from its drawn layout
+with the other blocks as schematics with estimated wire loads, "schematic"
+means a bench of blocks that are not drawn, and "model" means the real-number model with its
+parameters taken from those block runs at the same corner (and, for the trim
+rows, the same mismatch sample).
+
+=================================  ===============  =========  ===========  ===========  ==========
+characteristic                     condition        tt         ss_1v08_m40  ff_1v32_125  source
+=================================  ===============  =========  ===========  ===========  ==========
+SNDR, min 76 dB                    -6 dBFS, 2 kHz,  77.31 dB   77.81 dB     76.15 dB     model
+                                   4 kHz band
+offset after trim, max 0.5 mV      20 samples,      0.222 mV   0.210 mV     0.239 mV     model
+                                   largest
+gain error after trim, max 0.2%    20 samples,      0.051%     0.042%       0.040%       model
+                                   largest
+offset before trim                 mean ± 3 sigma   -2.09 to   -2.16 to     -2.21 to     model
+                                                    1.59 mV    1.75 mV      1.64 mV
+bitstream mean error, max 2%       ±0.15 V and the  0%         0.5%         0.5%         extracted
+                                   test bitstream,
+                                   400 cycles,
+                                   worst
+model against transistors,         same cases,      0.5%       0.5%         0.5%         model and
+max 1.5%                           worst                                                 extracted
+sine amplitude error, max 1%       -6 dBFS, 4 kHz   0.052%                               extracted
+supply current, max 380 uA         converting       187.9 uA                             extracted
+                                   +0.15 V
+int1 OTA DC gain, min 55 dB        loaded by int2   59.9 dB    61.4 dB      58.4 dB      extracted
+int1 phase margin, min 60 deg      integrating      91.7 deg   74.7 deg     84.2 deg     extracted
+                                   phase
+int2 phase margin, min 60 deg      integrating      84.8 deg   75.5 deg     78.9 deg     schematic
+                                   phase
+bias start-up after the ramp,      1 us and 1 ms    1.06 us    1.59 us      0 us         schematic
+max 20 us                          ramps, worst
+comparator offset                  mean ± 3 sigma   -14.3 to   -13.3 to     -16.8 to     schematic
+                                                    14.8 mV    14.1 mV      15.6 mV
+=================================  ===============  =========  ===========  ===========  ==========
+
+The bitstream mean is read in steps of one bit in 400, 0.5% of full scale.
+The SNDR holds at every corner, but the 80 dB aimed at is missed: the flicker
+noise of int1's OTA, an estimate from ``.noise`` because ngspice has no
+periodic noise analysis, sets the floor (doc/notes/model.rst). The trim
+measures the test mode and corrects normal mode, so what it leaves is mostly
+the gap between the two modes (-0.08 to -0.17 mV of offset and +0.023 to
++0.030% of gain, from the drawn test switches), plus the counting error of
+one part in 8192 and noise.
+
+The calibration logic has no corner of its own in these rows. Its bench
+around the model finds no failure and words within 1.92 counts of the
+injected values, its reset test in Icarus sees no unknown output, and the
+routed block meets timing at the kit's slow and fast corners with a 5%
+derate (setup slack 390.76 ns, hold slack 0.104 ns) with no routing
+violation, on 79,387 um² of cells in a 539 um square die.
+
+Curves
+------
+
+.. figure:: plots/spectrum_tt.png
+
+   Output spectrum at -6 dBFS and 2015.6 Hz, 262144 cycles (model at tt, seed 1).
+
+.. figure:: plots/sndr_amplitude.png
+
+   SNDR in the 4 kHz band against input amplitude (model at tt and at
+   ff_1v32_125, the worst corner, seed 1). Between -5 and 0 dBFS the loop
+   overloads.
+
+.. figure:: plots/trim_residuals.png
+
+   Offset and gain error left after trim for each of 20 mismatch samples at
+   the three corners (model on each sample's block runs, trim bench).
+
+.. figure:: plots/int1_loop_tt.png
+
+   int1's differential and common-mode loop gain in the integrating phase
+   (extracted int1 at tt, int1_loop bench).
+
+.. figure:: plots/int1_layout.png
+
+   The drawn first integrator, 75153 um² (layout/kaoda_int1.py).
+
+.. figure:: plots/waveform_tt.png
+
+   Power-up and the first 30 cycles converting +0.15 V (extracted int1 at
+   tt, waveform bench).
+
+``make plots`` writes these files. The spectrum, SNDR and residual plots
+read the sndr and trim runs of a ``signoff run``; the plots above used CI's
+run at commit aefc1b9.

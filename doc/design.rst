@@ -32,19 +32,19 @@ y = 1, u1 moves by (0.15 - 0.6)/4 = -0.1125 V in one cycle.
 Blocks
 ------
 
-=============  =============================================================  ================
-cell           contents                                                       notes
-=============  =============================================================  ================
-kaoda_ota      folded cascode, PMOS input pair, NMOS sinks on the CM control   doc/notes/integrators.rst
-kaoda_int1     OTA, SC CMFB, Cs1 = Cr1 = 2 pF, Cf1 = 8 pF a side, input,       doc/notes/integrators.rst
-               DfDT test and DAC transmission gates, NMOS top-plate switches
-kaoda_int2     OTA, SC CMFB, Cs2 = 0.5 pF, Cr2 = 0.25 pF, Cf2 = 0.5 pF a side  doc/notes/integrators.rst
-kaoda_comp     StrongARM latch and NAND SR latch                               doc/notes/comp_clkgen.rst
-kaoda_bias     beta multiplier on rsil with start-up, OTA currents, vcmi,      doc/notes/bias.rst
-               ready
-kaoda_clkgen   delayed phases, complements, switch decode, comparator clock   doc/notes/comp_clkgen.rst
-kaoda_mod      the top that joins them                                         cells/kaoda_mod.spice
-=============  =============================================================  ================
+============  ==============================================================  =========================
+cell          contents                                                        notes
+============  ==============================================================  =========================
+kaoda_ota     folded cascode, PMOS input pair, NMOS sinks on the CM control   doc/notes/integrators.rst
+kaoda_int1    OTA, SC CMFB, Cs1 = Cr1 = 2 pF, Cf1 = 8 pF a side, input,       doc/notes/integrators.rst
+              DfDT test and DAC transmission gates, NMOS top-plate switches
+kaoda_int2    OTA, SC CMFB, Cs2 = 0.5 pF, Cr2 = 0.25 pF, Cf2 = 0.5 pF a side  doc/notes/integrators.rst
+kaoda_comp    StrongARM latch and NAND SR latch                               doc/notes/comp_clkgen.rst
+kaoda_bias    beta multiplier on rsil with start-up, OTA currents, vcmi,      doc/notes/bias.rst
+              ready
+kaoda_clkgen  delayed phases, complements, switch decode, comparator clock    doc/notes/comp_clkgen.rst
+kaoda_mod     the top that joins them                                         cells/kaoda_mod.spice
+============  ==============================================================  =========================
 
 Every capacitor is a unit cap_cmim of 12.9 um square (about 252 fF), placed
 as its own instance so that mismatch is drawn for each unit. Every MOSFET has
@@ -54,19 +54,19 @@ loads until it is drawn.
 Ports
 -----
 
-==========  =====  ==================================================================
-port        dir    description
-==========  =====  ==================================================================
-vdd, vss    supply 1.08 to 1.32 V
-inp, inn    in     differential input around vcm, full scale ±0.6 V differential
-refp, refn  in     reference from outside, refp - refn = 0.6 V, centred on vcm
-vcm         in     vdd/2, from outside
-p1, p2      in     non-overlapping phases at 1.024 MHz, gap of at least 10 ns
-test        in     1 selects the DfDT mode of int1
-tdata       in     test bitstream, 1 samples +0.6 V; stable while p1 is high
-y           out    bitstream, 1 when u2 > 0; changes only after p2 falls
-ready       out    the bias core is running near its final current
-==========  =====  ==================================================================
+==========  ======  =============================================================
+port        dir     description
+==========  ======  =============================================================
+vdd, vss    supply  1.08 to 1.32 V
+inp, inn    in      differential input around vcm, full scale ±0.6 V differential
+refp, refn  in      reference from outside, refp - refn = 0.6 V, centred on vcm
+vcm         in      vdd/2, from outside
+p1, p2      in      non-overlapping phases at 1.024 MHz, gap of at least 10 ns
+test        in      1 selects the DfDT mode of int1
+tdata       in      test bitstream, 1 samples +0.6 V; stable while p1 is high
+y           out     bitstream, 1 when u2 > 0; changes only after p2 falls
+ready       out     the bias core is running near its final current
+==========  ======  =============================================================
 
 Clocking
 --------
@@ -149,25 +149,39 @@ int1_cm_settle      int1 with int2, the bias and the clock generator,       cm_e
                     SC CMFB and no servo
 bias_startup        supply ramps of 1 us and 1 ms, outputs into OTA-like    settle_us, ready_us
                     loads
-int1_coefficients   int1 with int2, the bias and the clock generator,       offset_normal_mv,
-                    y from the bench, four blocks of six cycles in which    offset_test_mv,
-                    input and feedback cancel (full scale with y of the     offset_gap_mv,
-                    same sign, tdata with y in the test mode)               gain_gap_pct
+trim                one mismatch sample: int1 with int2, the bias and the   offset_normal_mv,
+                    clock generator, y from the bench, four blocks of six   offset_test_mv,
+                    cycles in which input and feedback cancel (full scale   offset_gap_mv,
+                    with y of the same sign, tdata with y in the test       gain_gap_pct,
+                    mode), then the other block runs of kaoda.params, and   comp_offset_mv,
+                    kaoda_digital trimming the model (doc/notes/model.rst)  offset_residual_mv,
+                                                                            gain_residual_pct,
+                                                                            offset_before_mv
+sndr                kaoda.params at the corner, then the model with a       sndr_db
+                    -6 dBFS tone for 262144 cycles
 supply              whole modulator converting +0.15 V, current averaged    idd_ua
                     over cycles 29 to 61
-mean400             whole modulator, 400 counted cycles after 16 of         error_pct, mean
-                    settling, for +0.15 V and -0.15 V through 1 kOhm and
-                    for the half-scale test bitstream (1, 1, 1, 0 repeated)
+mean400             whole modulator, 400 counted cycles after 16 of         error_pct, mean,
+                    settling, for +0.15 V and -0.15 V through 1 kOhm and    model_gap_pct
+                    for the half-scale test bitstream (1, 1, 1, 0
+                    repeated), then kaoda.params and the model over the
+                    same cycles
 sine                whole modulator, -6 dBFS at 4 kHz through 1 kOhm, one   amplitude_error_pct,
                     period of 256 counted cycles, Hann-weighted sine fit    amplitude
 waveform            the first 30 cycles at +0.15 V for the datasheet plot   printed only
 comp, clkgen        block checks with no row (resolve time, decode, gaps)   printed only
+logic, reset        kaoda_digital around the model in Verilator, and from   failures,
+                    reset in Icarus (doc/notes/logic.rst)                   word_error_counts,
+                                                                            unknown_outputs
+flow                kaoda_digital through the stock OpenROAD flow, timed    setup_slack_ns,
+                    at the slow and fast Liberty corners with a 5% derate   hold_slack_ns,
+                    (doc/notes/flow.rst)                                    route_violations
 ==================  ======================================================  ==========================
 
 The whole-modulator benches run in segments, check every comparator decision
 against u2 and print decisions_checked, stalls, segments, cpu_s,
 cpu_s_per_cycle and points_per_cycle (doc/notes/modulator.rst). Their
-measurements live in ``kaoda/measure.py``. error_pct is |mean - ideal| in
+measurements live in ``kaoda/measure.py``. error_pct is \|mean - ideal\| in
 percent of full scale, where the mean reads y as ±1 and the ideal is 0.25,
 -0.25 or 0.5. amplitude_error_pct compares the fitted amplitude with the
 applied 0.5 of full scale. The sine row was first written for 1024 cycles at
@@ -175,7 +189,7 @@ applied 0.5 of full scale. The sine row was first written for 1024 cycles at
 keeps the fit's own error on an ideal loop under 0.06% of full scale, where an
 unweighted fit over that record was up to 1.2% off (``test_measure.py``).
 
-int1_coefficients reads int1's held output once a cycle and takes the mean of
+The trim bench's int1 run (``kaoda/int1.py``) reads int1's held output once a cycle and takes the mean of
 each block's steps. u1's own leakage adds about 1e-3 of u1 to each step; u1
 stays within a few tens of mV, so that is a few tens of uV common to both
 modes, and it is left in rather than fitted from a u1 that barely moves. In normal mode the input is ±0.6 V with y held at

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from kaoda import model, sndr  # noqa: E402
 from kaoda.measure import MeasureError  # noqa: E402
 
-RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"
+RUNS = [Path(argument) for argument in sys.argv[1:]] or [ROOT / "build" / "signoff"]
 PERIOD = 976.5625e-9
 SPECTRUM_CYCLES = 2 ** 18
 SPECTRUM_BIN = 516
@@ -23,8 +23,8 @@ WORST = "ff_1v32_125"
 
 
 def newest(pattern, holding=None):
-    found = sorted((path for path in RUNS.glob(pattern) if holding is None or holding in path.read_text()),
-                   key=lambda path: path.stat().st_mtime)
+    found = sorted((path for runs in RUNS for path in runs.glob(pattern)
+                    if holding is None or holding in path.read_text()), key=lambda path: path.stat().st_mtime)
     if not found:
         sys.exit(f"no {pattern} under {RUNS}" + (f" that holds {holding}" if holding else ""))
     return found[-1]
@@ -57,7 +57,7 @@ def waveform(out):
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("cycles of 976.6 ns")
     axes[2].legend(loc="right", fontsize=8)
-    figure.suptitle("kaoda_mod at tt converting +0.15 V (schematic, waveform bench)", fontsize=10)
+    figure.suptitle("kaoda_mod at tt converting +0.15 V (extracted int1, waveform bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

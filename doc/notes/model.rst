@@ -46,7 +46,7 @@ moves int1 by (0.15 - 0.6)/4 = -0.1125 V in the first cycle, as on the
 transistors.
 
 The offsets are referred to the integrator's own input, so int1_offset is the
-int1_coefficients bench's offset_normal_mv (in volts here) and
+offset_normal_mv of int1's transient, ``kaoda/int1.py`` (in volts here) and
 int1_test_offset its offset_test_mv. The OTA's own offset Vos shows up there
 as (Cs1 + Cr1)/Cs1 · Vos. The same bench's gain errors give the input
 coefficients against the DAC's, so int1_input_gain is int1_dac_gain times
@@ -247,7 +247,7 @@ them. Four ngspice runs make them:
 ==================  ==================================================  ===========================================
 run                 circuit                                             figures
 ==================  ==================================================  ===========================================
-int1 transient      ``kaoda.int1``, the int1_coefficients bench         offset_normal_mv, offset_test_mv,
+int1 transient      ``kaoda.int1``, as in the trim bench                offset_normal_mv, offset_test_mv,
                                                                         gain_normal_error_pct, gain_test_error_pct,
                                                                         offset_gap_mv, gain_gap_pct
 gain                benches/int1_gain.sp with p1 held, int2's servo     ota1_gain_db, ota2_gain_db, int1_clip_v,

@@ -205,7 +205,7 @@ the 35 to 40% cut that the added benches need.
 Tolerances tightened
 --------------------
 
-``make tolerance`` runs the whole-modulator rows and int1_coefficients at tt
+``make tolerance`` runs the whole-modulator rows and the trim bench (once int1_coefficients) at tt
 with the configuration's reltol of 1e-4 (no long-run options), Sparse,
 breakpoint trains every 50 ps across the windows in place of the step limiter
 and output steps of 20 to 11 ns. Against the normal settings at tt:
