@@ -57,26 +57,26 @@ built.
      - ``kaoda_bias`` has a ready output, which the logic synchronizes and
        follows by 256 cycles before counting.
      - bias_startup prints ready_us; the late-ready case of the logic bench
-       is pending with ``kaoda_digital``
+       (bench logic)
    * - 6
      - sinc3 by 128 spans ±2^21 and wraps at positive full scale in fewer
        than 23 bits.
      - serious
      - 23-bit sinc3 and a 24-bit saturated dout.
-     - pending with ``kaoda_digital`` (cases of 400 ones, 400 zeros and a
-       gain word far from 8192)
+     - bench logic (cases of 512 ones, 513 zeros and gain words far from
+       8192)
    * - 7
      - The NMOS sinks' offset was left out of the offset budget.
      - minor
      - Sinks of at least 120 um² or at low gm/Id.
-     - ``kaoda_ota`` sizing; offset_sigma once the trim bench runs
+     - ``kaoda_ota`` sizing; offset_sigma of the trim bench
    * - 8
      - The noise budget left out the quantization noise and the fast
        corner's smaller capacitors.
      - minor
      - Cs1 = Cr1 = 2 pF.
-     - ``kaoda_int1`` capacitor counts; sndr and sndr_typical once the model
-       is built
+     - ``kaoda_int1`` capacitor counts; sndr and sndr_typical of the sndr
+       bench
    * - R1
      - A test-only charge (for example a 2 fF difference of coupling from the
        test-switch controls) shifts the test-mode gain and not the normal
@@ -85,7 +85,8 @@ built.
      - The model takes a separate test-mode input gain, measured in int1
        transients with tdata held at 1 and at 0, and uses it whenever test
        is high.
-     - pending with ``kaoda_model`` (the trim bench)
+     - the trim bench (int1_gain_gap, and gain_residual on the model with
+       its own test-mode gain)
    * - R2
      - After cal_done the sinc3 decimator still holds the last calibration
        pattern, so the first outputs read about -0.3 V for a +0.15 V input.
@@ -93,7 +94,7 @@ built.
      - dout_valid stays low from the start of calibration until the
        decimator holds only samples taken after test is released and the
        reciprocal is ready.
-     - pending with ``kaoda_digital`` (first valid output in the logic bench)
+     - bench logic (first valid output after every release phase)
    * - R3
      - ready rises near 0.7 V of a slow supply ramp, so calibration can count
        while the modulator runs below its minimum supply. The bias_startup
@@ -104,7 +105,7 @@ built.
        (doc/design.rst, Integration), and the logic restarts calibration
        whenever ready falls.
      - bias_startup prints ready_us against the end of the ramp; the restart
-       is pending with ``kaoda_digital``
+       is a case of the logic bench
 
 Review of the first cut
 -----------------------
@@ -208,8 +209,8 @@ scripts of the ideal loop and of a wrapping sinc3. The plan's run length
 count error of the ideal loop (at most 1.5 counts on offset_word and 2.0 on
 gain_word, against 3) held. The findings below are marked as shown by
 arithmetic or as judgement where the plan is silent. Each is covered by a case
-of the logic bench or the reset test, which are pending with
-``kaoda_digital``.
+of the logic bench or the reset test, both benches of
+``signoff/kaoda.toml``.
 
 .. list-table::
    :header-rows: 1
