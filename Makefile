@@ -127,8 +127,8 @@ tolerance:
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml sine supply --corner tt \
 		--out build/signoff/tight > build/tight.log 2>&1 & \
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml trim --corner tt --samples 4 \
-		--out build/signoff/tight_int1 > build/tight_int1.log 2>&1 & wait
-	cat build/tight_mean400.log build/tight.log build/tight_int1.log
+		--out build/signoff/tight_trim > build/tight_trim.log 2>&1 & wait
+	cat build/tight_mean400.log build/tight.log build/tight_trim.log
 
 # once: each block's shortest bench at the crossings beyond the sign-off
 # corners, tabled in doc/crossings.rst

@@ -1,4 +1,4 @@
-"""int1's offset and input coefficient in normal and test mode, from one clocked transient: python3 -m kaoda.int1.
+"""int1's offset and input coefficient in normal and test mode, from one clocked transient (kaoda.params).
 
 int1 runs with int2 as its load, the bias and the clock generator, and the
 comparator left out, so that the bench sets y. In each of four blocks of
@@ -10,8 +10,6 @@ error. The steps give the offset and the input coefficient of each mode.
 
 import os
 import resource
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -154,22 +152,3 @@ def run(folder, supply, supply_digital):
     figures = coefficients(*steps(time, u1p - u1n))
     return figures | {"stalls": stalls, "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
 
-
-def run_bench():
-    supply = float(environment("SIGNOFF_VDD"))
-    figures = run(Path(environment("SIGNOFF_DIR")), supply, float(os.environ.get("SIGNOFF_VDDD", supply)))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-def main():
-    try:
-        run_bench()
-    except (BenchError, measure.MeasureError, OSError) as error:
-        print("failed: " + str(error).replace("=", " is "))
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,12 +7,11 @@ those inputs is the residual offset and gain error.
 """
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from kaoda import model, params
+from kaoda import logic, model, params
 from kaoda.bench import BenchError, environment
 from kaoda.measure import MeasureError
 
@@ -26,27 +25,15 @@ PRINTED = ("calibration_cycles", "cal_error", "offset_word", "gain_word", "outpu
 # The comp_offset row reads this sample's comparator search, so it takes 10
 # halvings of 80 mV (78 uV) where the model alone would need 6.
 COMPARATOR_HALVINGS = 10
-LINE = re.compile(r"(\w+) = (\S+)")
 
 
 def read_log(text):
-    """The bench's printed values; each of PRINTED must appear exactly once."""
-    values = {}
-    for line in text.splitlines():
-        match = LINE.fullmatch(line.strip())
-        if not match or match.group(1) not in PRINTED:
-            continue
-        name, number = match.groups()
-        if name in values:
-            raise BenchError(f"the trim bench prints {name} twice")
-        try:
-            values[name] = float(number)
-        except ValueError as error:
-            raise BenchError(f"the trim bench prints {name} as {number}") from error
-    missing = [name for name in PRINTED if name not in values]
-    if missing:
-        raise BenchError(f"the trim bench's log has no {', '.join(missing)}")
-    return values
+    """The bench's printed values; each of PRINTED must appear exactly once, as a finite number."""
+    try:
+        values = logic.figures(text, PRINTED)
+    except logic.LogicError as error:
+        raise BenchError(f"the trim bench's log: {error}") from error
+    return {name: values[name] for name in PRINTED}
 
 
 def residuals(values):

@@ -515,7 +515,9 @@ mean400 calls ``extract`` at its corner once the transistors have run, and
 runs the model for the same cycles and stimulus (the 1110 tdata pattern, or
 ±0.15 V), with every noise source on and seed 1. model_gap_pct is the
 distance between the two means over the same 400 counted cycles, in % of
-full scale, so one bit is 0.5%.
+full scale, so one bit is 0.5%. Its first full run failed after the
+transistors had finished, because ``extract`` was handed a folder that did
+not exist yet. The bench now makes the folder first.
 
 Limits of the model
 -------------------
