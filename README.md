@@ -79,7 +79,7 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 | `make crossings` | once: each block's shortest bench at the crossings beyond the sign-off corners, tabled in doc/crossings.rst |
 | `make plots` | the datasheet plots in doc/plots: the waveform and int1 loop from runs at tt, and the model's spectrum, SNDR against amplitude and the trim residuals from the last `make signoff` (or `RUNS=`, another clone's build/signoff) |
 
-`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit aefc1b9 it took 25.0 minutes on this machine's 8 cores with nothing else running, and 9,243 s of CPU (154 CPU minutes, just over the 150 aimed at). The nine mean400 runs took 4,361 s of ngspice CPU (1.12 to 1.17 s a cycle, and 1.37 s in the run that repeated three segments), against 1.56 to 1.64 s a cycle before the step limiter (doc/notes/modulator.rst), and the model comparison adds about 36 s to each (timed by hand at tt). The 60 trim samples took 2,462 s of ngspice CPU, the flow 632 s and the three sndr runs 109 s.
+`.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit aefc1b9 it took 25.0 minutes on this machine's 8 cores with nothing else running, and 9,243 s of CPU (154 CPU minutes, just over the 150 aimed at). The nine mean400 runs took 4,361 s of ngspice CPU (1.12 to 1.17 s a cycle, and 1.37 s in the run that repeated three segments), against 1.56 to 1.64 s a cycle before the step limiter (doc/notes/modulator.rst), and the model comparison adds about 36 s to each (timed by hand at tt). The 60 trim samples took 2,462 s of ngspice CPU, the flow 632 s and the three sndr runs 109 s. At commit 2102bb1 the same run gave the same figures in 26.2 minutes and 9,654 s of CPU (161 CPU minutes).
 
 ## Repository
 
