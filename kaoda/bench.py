@@ -4,7 +4,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -12,20 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-from kaoda import measure, model
+from kaoda import measure, model, params
+from kaoda.fixture import P2_DELAY_NS, PERIOD_NS, fixture_sources, p2_fall_ns
+from kaoda.runner import ROOT, BenchError, Stalled, environment, header_lines, simulate
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
-ROOT = Path(__file__).resolve().parent.parent
-PERIOD_NS = measure.PERIOD * 1e9
 FULL_SCALE = 0.6
-
-# bench clock, as the logic drives it
-P1_DELAY_NS = 2.0
-P2_DELAY_NS = 490.28
-EDGE_NS = 2.0
-FLAT_NS = 474.28
-RAMP_NS = 2000.0
 
 SETTLE_CYCLES = 16
 SUPPLY_CYCLES = (29, 61)
@@ -102,38 +94,8 @@ HOLD_AFTER_FALL_NS = 30.0
 CHECK_FROM_CYCLE = 8
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-class Stalled(BenchError):
-    """ngspice stopped short of the segment's end."""
-
-
 class Rejected(BenchError):
     """The segment ran to its end, but a decision in it failed its check."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
-def header_lines(path):
-    """The corner's header, less string parameters such as the stimulus name, which ngspice cannot parse."""
-    kept = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
-        if match and not re.fullmatch(r"[-+0-9.eE]+[a-zA-Z]*", match[2]):
-            continue
-        kept.append(line)
-    return kept
-
-
-def p2_fall_ns():
-    return P2_DELAY_NS + EDGE_NS + FLAT_NS
 
 
 @dataclass
@@ -157,36 +119,6 @@ class Run:
             cycle += SEGMENT_CYCLES
         cuts.append(self.stop_ns())
         return list(zip(cuts[:-1], cuts[1:]))
-
-
-def pulse(name, node, delay_ns, start_ns, level):
-    """A clock phase of the bench, seen from a segment that starts at start_ns."""
-    shifted = (delay_ns - start_ns) % PERIOD_NS
-    return [f"v{name} {node}_source 0 pulse(0 {level:g} {shifted:.4f}n {EDGE_NS}n {EDGE_NS}n {FLAT_NS}n {PERIOD_NS}n)",
-            f"r{name} {node}_source {node} 50"]
-
-
-def ramp(name, node, start_ns, level, resistance):
-    if start_ns == 0:
-        source = f"pwl(0 0 {RAMP_NS}n {level:g})"
-    elif start_ns >= RAMP_NS:
-        source = f"{level:g}"
-    else:
-        raise BenchError("a segment may not start inside the supply ramp")
-    if resistance is None:
-        return [f"v{name} {node} 0 {source}"]
-    return [f"v{name} {node}_source 0 {source}", f"r{name} {node}_source {node} {resistance}",
-            f"c{name} {node} 0 10n"]
-
-
-def fixture_sources(start_ns, supply, supply_digital):
-    """Supply, reference and vcm ramp up together over 2 us; the phases come from the logic supply."""
-    return [*ramp("supply", "vdd", start_ns, supply, None),
-            *ramp("refp", "refp", start_ns, supply / 2 + 0.3, 5),
-            *ramp("refn", "refn", start_ns, supply / 2 - 0.3, 5),
-            *ramp("vcm", "vcm", start_ns, supply / 2, 5),
-            *pulse("p1", "p1", P1_DELAY_NS, start_ns, supply_digital),
-            *pulse("p2", "p2", P2_DELAY_NS, start_ns, supply_digital)]
 
 
 def tdata_source(bits, level, start_ns=0.0, stop_ns=None):
@@ -316,19 +248,6 @@ def write_deck(folder, run, index, start_ns, stop_ns, attempt, nodes, initial):
     deck = folder / f"segment{index}.sp"
     deck.write_text("\n".join(line for line in lines if line) + "\n")
     return deck
-
-
-def simulate(deck):
-    log = deck.with_suffix(".log")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log.open("w"),
-                          stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted|cannot open|singular matrix", line, re.I)]
-    if done.returncode != 0 or bad:
-        kind = Stalled if any("timestep too small" in line.lower() for line in bad) else BenchError
-        raise kind(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
-    return text
 
 
 def node_names(folder, run):
@@ -477,9 +396,6 @@ def ideal_mean(stimulus):
 
 def model_agreement(folder, run, mean):
     """The model's mean over the same counted cycles, with its parameters from this corner's block runs."""
-    # kaoda.params runs its decks through this module, so it is imported here
-    from kaoda import params
-
     (folder / "parameters").mkdir(exist_ok=True)
     changes, _ = params.extract(folder / "parameters")
     if run.stimulus == "test":

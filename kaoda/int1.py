@@ -14,8 +14,8 @@ import resource
 import numpy as np
 
 from kaoda import measure
-from kaoda.bench import (PERIOD_NS, P2_DELAY_NS, BenchError, environment, fixture_sources, header_lines,
-                         simulate, Stalled, ROOT)
+from kaoda.fixture import PERIOD_NS, P2_DELAY_NS, fixture_sources
+from kaoda.runner import ROOT, BenchError, Stalled, environment, header_lines, simulate
 
 FULL_SCALE = 0.6
 # Cr1/Cf1 times the reference: u1's step for y = ±1

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kaoda import int1, measure, model, sndr
-from kaoda.bench import BenchError, ROOT, environment, header_lines, simulate
+from kaoda.runner import ROOT, BenchError, environment, header_lines, simulate
 
 # DC sweep of each integrator's differential output, held by the fixture's servo
 SWEEP_V = 0.8

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from kaoda import logic, model, params
-from kaoda.bench import BenchError, environment
+from kaoda.runner import BenchError, environment
 from kaoda.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent

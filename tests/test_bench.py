@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from kaoda import bench, measure
+from kaoda import bench, fixture, measure
 
 PERIOD_NS = measure.PERIOD * 1e9
 
@@ -65,8 +65,8 @@ def test_tdata_of_a_later_segment_matches_the_whole_run():
 
 def test_shifted_clocks_match_the_whole_run():
     start = 57 * PERIOD_NS + bench.CUT_NS
-    whole = bench.fixture_sources(0.0, 1.2, 1.2)
-    later = bench.fixture_sources(start, 1.2, 1.2)
+    whole = fixture.fixture_sources(0.0, 1.2, 1.2)
+    later = fixture.fixture_sources(start, 1.2, 1.2)
     for name in ("vp1", "vp2"):
         first = next(line for line in whole if line.startswith(name + " "))
         shifted = next(line for line in later if line.startswith(name + " "))
@@ -77,10 +77,10 @@ def test_shifted_clocks_match_the_whole_run():
 
 
 def test_later_segments_see_the_settled_supply():
-    assert "pwl" in " ".join(bench.fixture_sources(0.0, 1.2, 1.2))
-    assert "pwl" not in " ".join(bench.fixture_sources(20 * PERIOD_NS, 1.2, 1.2))
+    assert "pwl" in " ".join(fixture.fixture_sources(0.0, 1.2, 1.2))
+    assert "pwl" not in " ".join(fixture.fixture_sources(20 * PERIOD_NS, 1.2, 1.2))
     with pytest.raises(bench.BenchError):
-        bench.fixture_sources(500.0, 1.2, 1.2)
+        fixture.fixture_sources(500.0, 1.2, 1.2)
 
 
 def test_segments_cover_the_run_and_cut_in_the_gap():
@@ -294,10 +294,10 @@ def test_power_up_segment_has_a_short_step_and_every_deck_one_thread(monkeypatch
 
 def test_windows_cover_both_edges_of_p2_and_the_rise_of_p1():
     windows = bench.TOLERANCES["normal"].windows
-    fall, rise = bench.p2_fall_ns(), bench.P2_DELAY_NS
-    assert any(first <= fall + 0.5 and last >= fall + bench.EDGE_NS for first, last, _ in windows)
-    assert any(first <= rise + bench.EDGE_NS and last > rise + bench.EDGE_NS for first, last, _ in windows)
-    assert any(first <= bench.P1_DELAY_NS and last >= bench.P1_DELAY_NS + bench.EDGE_NS for first, last, _ in windows)
+    fall, rise = fixture.p2_fall_ns(), fixture.P2_DELAY_NS
+    assert any(first <= fall + 0.5 and last >= fall + fixture.EDGE_NS for first, last, _ in windows)
+    assert any(first <= rise + fixture.EDGE_NS and last > rise + fixture.EDGE_NS for first, last, _ in windows)
+    assert any(first <= fixture.P1_DELAY_NS and last >= fixture.P1_DELAY_NS + fixture.EDGE_NS for first, last, _ in windows)
 
 
 def test_last_attempt_takes_the_configuration_tolerances(monkeypatch, tmp_path, segment_run):

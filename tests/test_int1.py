@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kaoda import int1
-from kaoda.bench import BenchError, PERIOD_NS
+from kaoda.fixture import PERIOD_NS
+from kaoda.runner import BenchError
 
 
 def synthetic_steps(offset_normal=0.0, offset_test=0.0, gain_normal=1.0, gain_test=1.0, leak=0.0, start=0.01):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kaoda import model, params
-from kaoda.bench import BenchError
+from kaoda.runner import BenchError
 
 
 def sweep(gain, swing_high, swing_low=None, step=0.02, span=0.8, sign=1):

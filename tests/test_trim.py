@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kaoda import trim
-from kaoda.bench import BenchError
+from kaoda.runner import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 
