@@ -6,6 +6,11 @@ cycles the input and the feedback cancel within a few percent (full-scale
 input with y held at the same sign, or tdata and y held together in the
 test mode), so u1 barely moves and its step per cycle is the block's charge
 error. The steps give the offset and the input coefficient of each mode.
+
+u1 is read at the end of p2, where int1 holds what it has integrated. In p1
+int2 samples it and u1 moves by a fraction of a mV with the sign of y, and
+the next block's input arrives in the last p2 of a block, so a step is kept
+only when both of its reads see one block's stimuli alone.
 """
 
 import os
@@ -14,7 +19,7 @@ import resource
 import numpy as np
 
 from kaoda import measure
-from kaoda.fixture import PERIOD_NS, P2_DELAY_NS, fixture_sources
+from kaoda.fixture import PERIOD_NS, P2_DELAY_NS, fixture_sources, p2_fall_ns
 from kaoda.runner import ROOT, BenchError, Stalled, environment, header_lines, simulate
 
 FULL_SCALE = 0.6
@@ -22,7 +27,8 @@ FULL_SCALE = 0.6
 REFERENCE_STEP = 0.25 * FULL_SCALE
 SETTLE_CYCLES = 8
 BLOCK_CYCLES = 6
-SAMPLE_NS = 400.0
+# u1 is read this long before p2 starts to fall
+READ_BEFORE_FALL_NS = 6.0
 STEPS_NS = (20.0, 17.0, 14.0, 11.0)
 
 # The configuration's reltol of 1e-4 costs about three times the CPU, and
@@ -38,7 +44,14 @@ def block_of(cycle):
 
 
 def cycles():
-    return SETTLE_CYCLES + BLOCK_CYCLES * len(BLOCKS) + 1
+    return SETTLE_CYCLES + BLOCK_CYCLES * len(BLOCKS)
+
+
+def kept_cycles(block):
+    """The cycles whose steps a block's mean takes: not its first, whose start is read before the block's y
+    arrives, and not its last, in whose p2 the next block's input arrives."""
+    first = SETTLE_CYCLES + block * BLOCK_CYCLES
+    return range(first + 1, first + BLOCK_CYCLES - 1)
 
 
 def pwl(times_levels):
@@ -96,12 +109,12 @@ def write_deck(folder, supply, supply_digital, step_ns):
 
 
 def steps(time, u1):
-    """u1 in the hold phase of each cycle, and its step into the next."""
-    instants = (np.arange(cycles()) * PERIOD_NS + SAMPLE_NS) * 1e-9
+    """u1 at the end of each cycle's p2, and each cycle's step (the first cycle has none)."""
+    instants = (np.arange(cycles()) * PERIOD_NS + p2_fall_ns() - READ_BEFORE_FALL_NS) * 1e-9
     if instants[-1] > time[-1]:
-        raise BenchError(f"the record ends at {time[-1]:.4g} s, before the last sample")
+        raise BenchError(f"the record ends at {time[-1]:.4g} s, before the last read")
     held = np.interp(instants, time, u1)
-    return held[:-1], np.diff(held)
+    return held, np.concatenate([[np.nan], np.diff(held)])
 
 
 def coefficients(held, step):
@@ -113,12 +126,11 @@ def coefficients(held, step):
     """
     means, levels = [], []
     for block in range(len(BLOCKS)):
-        first = SETTLE_CYCLES + block * BLOCK_CYCLES + 1
-        last = SETTLE_CYCLES + (block + 1) * BLOCK_CYCLES
-        if last > len(step):
+        kept = kept_cycles(block)
+        if kept[-1] >= len(step):
             raise BenchError(f"{len(step)} steps hold only {block} whole blocks")
-        means.append(float(np.mean(step[first:last])))
-        levels.append(float(np.mean(held[first:last])))
+        means.append(float(np.mean(step[kept])))
+        levels.append(float(np.mean(held[kept.start - 1:kept.stop])))
     plus, minus, test_plus, test_minus = means
     if max(abs(value) for value in means) > 0.2 * REFERENCE_STEP:
         raise BenchError(f"u1 steps of {plus:.4f}, {minus:.4f}, {test_plus:.4f} and {test_minus:.4f} V a cycle: "
