@@ -40,19 +40,28 @@ IDEAL = {
     "int1_cr": 2.0e-12,
     "int1_ota_noise": 0.0,
     "int1_flicker": 0.0,
+    "int1_feedback_share": 1.0,
+    "int1_total_share": 1.5,
     "int2_leakage": 0.0,
-    "int2_input_gain": 1.0,
-    "int2_dac_gain": 0.5,
+    "int2_input_gain": 0.5,
+    "int2_dac_gain": 0.25,
     "int2_offset": 0.0,
     "int2_clip": 1.0e9,
     "int2_cs": 0.5e-12,
     "int2_cr": 0.25e-12,
     "int2_ota_noise": 0.0,
     "int2_flicker": 0.0,
+    "int2_feedback_share": 1.0,
+    "int2_total_share": 1.75,
 }
 
+# points of each integrator's compression table, evenly over -clip to +clip
+LEVELS = 33
+for _integrator in ("int1", "int2"):
+    IDEAL |= {f"{_integrator}_compression_{k}": 0.0 for k in range(LEVELS)}
+
 # Cs, Cr and Cf a side of each integrator, as drawn
-CAPACITORS = {"int1": (2e-12, 2e-12, 8e-12), "int2": (0.5e-12, 0.25e-12, 0.5e-12)}
+CAPACITORS = {"int1": (2e-12, 2e-12, 8e-12), "int2": (0.5e-12, 0.25e-12, 1e-12)}
 
 NOISE = ("reference_noise", "ktc_noise", "int1_ota_noise", "int1_flicker", "int2_ota_noise", "int2_flicker")
 TRACE = ("x", "int1", "int2", "y", "int1_flicker", "int2_flicker")
@@ -88,7 +97,7 @@ def finite_gain(gain_db, cs, cr, cf, parasitic=0.0):
     gain = 10 ** (gain_db / 20)
     divisor = cf + (cf + cr + cs + parasitic) / gain
     return {"leakage": 1 - (cf + (cf + parasitic) / gain) / divisor, "input_gain": cs / divisor,
-            "dac_gain": cr / divisor}
+            "dac_gain": cr / divisor, "feedback_share": cf / divisor, "total_share": (cf + cr + cs) / divisor}
 
 
 def ota_gain_changes(gain_db):
@@ -186,6 +195,39 @@ def python_bits(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdat
     def limit(value, clip):
         return min(max(value, -clip), clip)
 
+    def table(name):
+        return [p[f"{name}_compression_{k}"] for k in range(LEVELS)]
+
+    def excess(level, points, clip):
+        spacing = 2.0 * clip / (LEVELS - 1)
+        if level <= -clip:
+            return points[0]
+        if level >= clip:
+            return points[-1]
+        position = (level + clip) / spacing
+        k = min(int(math.floor(position)), LEVELS - 2)
+        return points[k] + (position - k) * (points[k + 1] - points[k])
+
+    def settle(target, points, clip, total_share):
+        spacing = 2.0 * clip / (LEVELS - 1)
+        if target <= -clip + total_share * points[0]:
+            return -clip
+        if target >= clip + total_share * points[-1]:
+            return clip
+        for k in range(LEVELS - 1):
+            low = (-clip + k * spacing) + total_share * points[k]
+            high = (-clip + (k + 1) * spacing) + total_share * points[k + 1]
+            if target <= high:
+                return (-clip + k * spacing) + (target - low) / (high - low) * spacing
+        return clip
+
+    def step(name, next_level, level):
+        points = table(name)
+        if any(point != 0.0 for point in points):
+            return settle(next_level + p[f"{name}_feedback_share"] * excess(level, points, p[f"{name}_clip"]),
+                          points, p[f"{name}_clip"], p[f"{name}_total_share"])
+        return limit(next_level, p[f"{name}_clip"])
+
     reference = p["reference"]
     int1 = int2 = 0.0
     y = int2 + p["comp_offset"] >= 0.0
@@ -202,8 +244,7 @@ def python_bits(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdat
         int1_next = (1.0 - p["int1_leakage"]) * int1 + gain * sample - p["int1_dac_gain"] * (feedback * reference)
         int2_next = ((1.0 - p["int2_leakage"]) * int2 + p["int2_input_gain"] * (int1 + p["int2_offset"])
                      - p["int2_dac_gain"] * (feedback * reference))
-        int1 = limit(int1_next, p["int1_clip"])
-        int2 = limit(int2_next, p["int2_clip"])
+        int1, int2 = step("int1", int1_next, int1), step("int2", int2_next, int2)
         y = int2 + p["comp_offset"] >= 0.0
     return bits
 

@@ -12,10 +12,18 @@ import numpy as np
 from kaoda import int1, measure, model, sndr
 from kaoda.runner import ROOT, BenchError, environment, header_lines, simulate
 
-# DC sweep of each integrator's differential output, held by the fixture's servo
-SWEEP_V = 0.8
+# DC sweep of each integrator's differential output, held by the fixture's
+# servo, out past the level where the OTA stops at every supply. Beyond that
+# level the servo drives the summing nodes far off and the output stands still.
+SWEEP_V = 1.4
 SWEEP_STEP_V = 0.02
-CLIP_DROP_DB = 20.0
+# the OTA has stopped where its incremental gain has fallen to unity
+STOP_GAIN_DB = 0.0
+# an output that stops rising while the gain is still this high is a garbled sweep
+GARBLED_GAIN_DB = 20.0
+# differential levels at which each integrator's gain is printed: int2's and
+# int1's -6 dBFS peaks and int1's test-mode peak
+PRINTED_LEVELS_V = (0.3, 0.4, 0.6)
 
 # The comparator's offset is shaped by both integrators, so 6 halvings of
 # the 80 mV search (1.25 mV) are plenty for the model.
@@ -36,8 +44,7 @@ INT2_OFFSET_SCALE = -(model.CAPACITORS["int2"][0] + model.CAPACITORS["int2"][1])
 
 SNDR_CYCLES = 2 ** 18
 SNDR_BIN = 516
-SNDR_SEED = 1
-SPREAD_SEEDS = (2, 3, 4, 5)
+SNDR_SEEDS = (1, 2, 3, 4, 5)
 
 
 def fixture():
@@ -229,32 +236,72 @@ def incremental_gain(output, input):
     return output[1:-1], 20 * np.log10(np.abs(step_out / step_in))
 
 
-def gain_and_clip(output, input, drop_db=CLIP_DROP_DB):
-    """DC gain at zero output, and the clip: the smaller output magnitude, of the two signs, at which the
-    incremental gain has fallen `drop_db` below the DC gain (interpolated between sweep points).
+def rising_span(output, input):
+    """The sweep's points around zero output over which the output still rises, with the input turned to rise
+    with it and taken from its value at zero output.
 
-    A side where the gain never falls that far is clipped at the end of the sweep, a lower bound."""
+    Past the level where the OTA stops, the servo drives the summing nodes far off and the output stands still,
+    so those points are left out. An output that stops rising while the gain is still high is a garbled sweep."""
+    output = np.asarray(output, dtype=float)
+    input = np.asarray(input, dtype=float)
+    if output.shape != input.shape or output.ndim != 1 or len(output) < 5 or not np.all(np.isfinite(output + input)):
+        raise BenchError("the DC sweep is too short or not finite")
+    center = int(np.argmin(np.abs(output)))
+    if abs(output[center]) > 2 * np.max(np.abs(np.diff(output))) or not 1 <= center <= len(output) - 2:
+        raise BenchError("the DC sweep does not pass through zero output")
+    input = input * np.sign(input[center + 1] - input[center - 1])
+    rises = (np.diff(output) > 0) & (np.diff(input) > 0)
+    low, high = center, center
+    while high + 1 < len(output) and rises[high]:
+        high += 1
+    while low > 0 and rises[low - 1]:
+        low -= 1
+    span = slice(low, high + 1)
+    if high - low < 4:
+        raise BenchError("the DC sweep's output does not rise from point to point")
+    level, gain_db = incremental_gain(output[span], input[span])
+    for end, stopped in ((high, high + 1 < len(output)), (low, low > 0)):
+        edge_gain = gain_db[-1] if end == high else gain_db[0]
+        if stopped and edge_gain > GARBLED_GAIN_DB:
+            raise BenchError(f"the DC sweep's output does not rise from point to point at {output[end]:.3f} V, "
+                             f"where the gain is still {edge_gain:.1f} dB")
+    return output[span], input[span] - np.interp(0.0, output[span], input[span])
+
+
+def gain_and_clip(output, input, stop_db=STOP_GAIN_DB):
+    """DC gain at zero output, and the clip: the smaller output magnitude, of the two signs, at which the
+    incremental gain has fallen to `stop_db` (interpolated between sweep points), where the OTA stops.
+
+    A side where the gain never falls that far is clipped where its output stops rising or the sweep ends."""
+    output, input = rising_span(output, input)
     level, gain_db = incremental_gain(output, input)
     center = int(np.argmin(np.abs(level)))
-    if abs(level[center]) > 2 * np.max(np.diff(level)):
-        raise BenchError("the DC sweep does not pass through zero output")
     dc_gain_db = float(gain_db[center])
-    floor = dc_gain_db - drop_db
     sides = []
     for direction in (1, -1):
         index = center
-        clip = abs(level[-1 if direction == 1 else 0])
+        clip = abs(output[-1 if direction == 1 else 0])
         while 0 <= index + direction < len(level):
             after = index + direction
-            if gain_db[after] < floor:
-                fraction = (gain_db[index] - floor) / (gain_db[index] - gain_db[after])
+            if gain_db[after] < stop_db:
+                fraction = (gain_db[index] - stop_db) / (gain_db[index] - gain_db[after])
                 clip = abs(level[index] + fraction * (level[after] - level[index]))
                 break
             index = after
         sides.append(clip)
     if min(sides) < 0.1:
-        raise BenchError(f"the gain has fallen {drop_db:g} dB within {min(sides) * 1e3:.0f} mV of zero output")
+        raise BenchError(f"the gain has fallen to {stop_db:g} dB within {min(sides) * 1e3:.0f} mV of zero output")
     return dc_gain_db, float(min(sides))
+
+
+def compression(output, input, gain_db, clip):
+    """The OTA's input error beyond that of its gain at zero, h(v) = input(v) - v/A0, at the model's levels
+    from -clip to +clip."""
+    output, input = rising_span(output, input)
+    levels = np.linspace(-clip, clip, model.LEVELS)
+    if levels[0] < output[0] - 1e-9 or levels[-1] > output[-1] + 1e-9:
+        raise BenchError(f"the DC sweep spans {output[0]:.3f} to {output[-1]:.3f} V, not the clip of {clip:.3f} V")
+    return np.interp(levels, output, input) - levels / 10 ** (gain_db / 20)
 
 
 def fit_noise(frequency, density):
@@ -297,10 +344,12 @@ def sample_noise(white, unity_gain_hz):
     return white * math.pi / 2 * unity_gain_hz
 
 
-def integrator_changes(name, gain_db, clip):
+def integrator_changes(name, gain_db, clip, table):
     coefficients = model.finite_gain(gain_db, *model.CAPACITORS[name])
-    return {f"{name}_leakage": coefficients["leakage"], f"{name}_input_gain": coefficients["input_gain"],
-            f"{name}_dac_gain": coefficients["dac_gain"], f"{name}_clip": clip}
+    changes = {f"{name}_{key}": value for key, value in coefficients.items()}
+    changes[f"{name}_clip"] = clip
+    changes |= {f"{name}_compression_{k}": float(value) for k, value in enumerate(table)}
+    return changes
 
 
 FIGURES = ("ota1_gain_db", "ota2_gain_db", "int1_clip_v", "int2_clip_v", "gain_normal_error_pct",
@@ -308,15 +357,16 @@ FIGURES = ("ota1_gain_db", "ota2_gain_db", "int1_clip_v", "int2_clip_v", "gain_n
            "unit_capacitor_ff", "int1_ota_noise_v2", "int1_flicker_v2", "int2_ota_noise_v2", "int2_flicker_v2")
 
 
-def model_changes(figures, temperature):
-    """The model's parameters from the block figures."""
+def model_changes(figures, temperature, tables):
+    """The model's parameters from the block figures, and each integrator's compression table."""
     missing = [name for name in FIGURES if not math.isfinite(figures.get(name, math.nan))]
     if missing:
         raise BenchError(f"no figure for {', '.join(missing)}")
     changes = {"temperature": temperature, "ktc_noise": 1.0, "reference_noise": 0.0,
                "comp_offset": -1e-3 * figures["comp_offset_mv"]}
-    changes |= integrator_changes("int1", figures["ota1_gain_db"], figures["int1_clip_v"])
-    changes |= integrator_changes("int2", figures["ota2_gain_db"], figures["int2_clip_v"])
+    for name, ota in (("int1", "ota1"), ("int2", "ota2")):
+        changes |= integrator_changes(name, figures[f"{ota}_gain_db"], figures[f"{name}_clip_v"],
+                                      tables[name])
     dac = changes["int1_dac_gain"]
     changes["int1_input_gain"] = dac * (1 + figures["gain_normal_error_pct"] / 100)
     changes["int1_test_gain"] = dac * (1 + figures["gain_test_error_pct"] / 100)
@@ -348,7 +398,7 @@ def run_blocks(folder, halvings=HALVINGS):
     """Every block run at this corner; the figures behind the model's parameters."""
     supply = float(environment("SIGNOFF_VDD"))
     supply_digital = float(os.environ.get("SIGNOFF_VDDD", supply))
-    figures = {}
+    figures, tables = {}, {}
 
     transient = int1.run(folder, supply, supply_digital)
     for name in ("offset_normal_mv", "offset_test_mv", "gain_normal_error_pct", "gain_test_error_pct",
@@ -369,6 +419,11 @@ def run_blocks(folder, halvings=HALVINGS):
         if len(sweep) != expected:
             raise BenchError(f"the DC sweep of {name} holds {len(sweep)} points, not {expected}")
         figures[f"{ota}_gain_db"], figures[f"{name}_clip_v"] = gain_and_clip(output, input)
+        tables[name] = compression(output, input, figures[f"{ota}_gain_db"], figures[f"{name}_clip_v"])
+        level, gain_db = incremental_gain(*rising_span(output, input))
+        for differential in PRINTED_LEVELS_V:
+            figures[f"{name}_gain_{differential * 1e3:.0f}mv_db"] = float(np.min(np.interp(
+                [-differential, differential], level, gain_db)))
 
     comparator_log = simulate(write_comparator_deck(folder, halvings))
     figures["comp_offset_mv"] = printed(comparator_log, "offset_mv")
@@ -389,7 +444,7 @@ def run_blocks(folder, halvings=HALVINGS):
         figures[f"{name}_white_nv"] = 1e9 * math.sqrt(white)
         figures[f"{name}_flicker_v2"] = flicker
         figures[f"{name}_ota_noise_v2"] = sample_noise(white, unity)
-    return figures
+    return figures, tables
 
 
 def extract(folder: Path, halvings=HALVINGS) -> tuple[dict, dict]:
@@ -398,12 +453,13 @@ def extract(folder: Path, halvings=HALVINGS) -> tuple[dict, dict]:
     `changes` maps kaoda.model parameter names to values, ready for kaoda.model.write_parameters.
     `figures` holds the block figures behind them, by name: kaoda.int1's offset_normal_mv, offset_test_mv,
     gain_normal_error_pct, gain_test_error_pct, offset_gap_mv and gain_gap_pct, comp_offset_mv,
-    ota1_gain_db, ota2_gain_db, the clips, the noise figures and cpu_s. The comparator's search takes
-    `halvings` of its 80 mV range."""
+    ota1_gain_db, ota2_gain_db, the clips where each OTA stops, each integrator's gain at the levels of
+    PRINTED_LEVELS_V, the noise figures and cpu_s. The comparator's search takes `halvings` of its 80 mV
+    range."""
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures = run_blocks(folder, halvings)
-    changes = model_changes(figures, float(environment("SIGNOFF_TEMP")))
+    figures, tables = run_blocks(folder, halvings)
+    changes = model_changes(figures, float(environment("SIGNOFF_TEMP")), tables)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return changes, figures
 
@@ -425,19 +481,19 @@ def tone_sndr(changes, folder, name):
 
 
 def sndr_bench():
+    """The row's figure is the lowest SNDR over SNDR_SEEDS, because one record scatters by a few tenths of a dB
+    and a verdict must not rest on one seed."""
     folder = Path(environment("SIGNOFF_DIR"))
     changes, figures = extract(folder)
-    value = tone_sndr(changes | {"seed": SNDR_SEED}, folder, "model_parameters.txt")
-
-    # One record scatters by a few tenths of a dB, so the spread over other
-    # seeds is printed beside the row's figure.
-    others = [tone_sndr(changes | {"seed": seed}, folder, f"model_parameters_seed{seed}.txt")
-              for seed in SPREAD_SEEDS]
-    for name, number in {**model.settings(changes | {"seed": SNDR_SEED}), **figures}.items():
-        print(f"{name} = {number:.6g}")
-    print(f"sndr_seeds_min_db = {min(others + [value]):.2f}")
-    print(f"sndr_seeds_max_db = {max(others + [value]):.2f}")
-    print(f"sndr_db = {value:.2f}")
+    values = {seed: tone_sndr(changes | {"seed": seed}, folder, f"model_parameters_seed{seed}.txt")
+              for seed in SNDR_SEEDS}
+    for name, number in {**model.settings(changes), **figures}.items():
+        if name != "seed" and "_compression_" not in name:
+            print(f"{name} = {number:.6g}")
+    for seed, value in values.items():
+        print(f"sndr_seed{seed}_db = {value:.2f}")
+    print(f"sndr_seeds_max_db = {max(values.values()):.2f}")
+    print(f"sndr_db = {min(values.values()):.2f}")
 
 
 def main(arguments=None):

@@ -26,6 +26,9 @@ module kaoda_model
     localparam int FLICKER_PER_DECADE = 3;
     localparam real FLICKER_LOWEST = 0.1;
 
+    // points of each integrator's compression table, evenly over -clip to +clip
+    localparam int LEVELS = 33;
+
     // noise sources, each with its own random stream
     localparam int INT1_CS = 0;
     localparam int INT1_CR = 1;
@@ -58,6 +61,10 @@ module kaoda_model
     real int1_cr;
     real int1_ota_noise;
     real int1_flicker;
+    real int1_feedback_share;
+    real int1_total_share;
+    real int1_compression [LEVELS];
+    bit int1_compressed;
     real int2_leakage;
     real int2_input_gain;
     real int2_dac_gain;
@@ -67,6 +74,10 @@ module kaoda_model
     real int2_cr;
     real int2_ota_noise;
     real int2_flicker;
+    real int2_feedback_share;
+    real int2_total_share;
+    real int2_compression [LEVELS];
+    bit int2_compressed;
 
     // state
     real int1;
@@ -84,6 +95,10 @@ module kaoda_model
     //
     // Every name that the file may set is a key here, with its ideal value.
     real settings [string];
+
+    function automatic string compression_name(string integrator, int k);
+        return $sformatf("%s_compression_%0d", integrator, k);
+    endfunction
 
     function automatic void set_defaults();
         settings["reference"] = 0.6;
@@ -103,15 +118,23 @@ module kaoda_model
         settings["int1_cr"] = 2.0e-12;
         settings["int1_ota_noise"] = 0.0;
         settings["int1_flicker"] = 0.0;
+        settings["int1_feedback_share"] = 1.0;
+        settings["int1_total_share"] = 1.5;
         settings["int2_leakage"] = 0.0;
-        settings["int2_input_gain"] = 1.0;
-        settings["int2_dac_gain"] = 0.5;
+        settings["int2_input_gain"] = 0.5;
+        settings["int2_dac_gain"] = 0.25;
         settings["int2_offset"] = 0.0;
         settings["int2_clip"] = 1.0e9;
         settings["int2_cs"] = 0.5e-12;
         settings["int2_cr"] = 0.25e-12;
         settings["int2_ota_noise"] = 0.0;
         settings["int2_flicker"] = 0.0;
+        settings["int2_feedback_share"] = 1.0;
+        settings["int2_total_share"] = 1.75;
+        for (int k = 0; k < LEVELS; k++) begin
+            settings[compression_name("int1", k)] = 0.0;
+            settings[compression_name("int2", k)] = 0.0;
+        end
     endfunction
 
     function automatic void read_file(string path);
@@ -145,7 +168,20 @@ module kaoda_model
     endfunction
 
     function automatic bit may_be_negative(string name);
-        return name inside {"temperature", "comp_offset", "int1_offset", "int1_test_offset", "int2_offset"};
+        return name inside {"temperature", "comp_offset", "int1_offset", "int1_test_offset", "int2_offset"}
+            || name.substr(4, 16) == "_compression_";
+    endfunction
+
+    // A compression table must keep the level plus its share of the excess
+    // rising, or a step would have no single solution.
+    function automatic void require_rising(string integrator);
+        real spacing = 2.0 * settings[{integrator, "_clip"}] / (LEVELS - 1);
+        real total = settings[{integrator, "_total_share"}];
+        for (int k = 0; k + 1 < LEVELS; k++)
+            if (spacing + total * (settings[compression_name(integrator, k + 1)]
+                                   - settings[compression_name(integrator, k)]) <= 0.0)
+                $fatal(1, "kaoda_model: %s's compression table falls between points %0d and %0d",
+                       integrator, k, k + 1);
     endfunction
 
     function automatic void check_settings();
@@ -159,6 +195,8 @@ module kaoda_model
         require(settings["ktc_noise"] == 0.0 || settings["ktc_noise"] == 1.0, "ktc_noise", "0 or 1");
         require(settings["seed"] == $floor(settings["seed"]) && settings["seed"] < 2.0 ** 53,
                 "seed", "a whole number under 2**53");
+        require_rising("int1");
+        require_rising("int2");
     endfunction
 
     function automatic void take_settings();
@@ -188,6 +226,18 @@ module kaoda_model
         int2_cr = settings["int2_cr"];
         int2_ota_noise = settings["int2_ota_noise"];
         int2_flicker = settings["int2_flicker"];
+        int1_feedback_share = settings["int1_feedback_share"];
+        int1_total_share = settings["int1_total_share"];
+        int2_feedback_share = settings["int2_feedback_share"];
+        int2_total_share = settings["int2_total_share"];
+        int1_compressed = 0;
+        int2_compressed = 0;
+        for (int k = 0; k < LEVELS; k++) begin
+            int1_compression[k] = settings[compression_name("int1", k)];
+            int2_compression[k] = settings[compression_name("int2", k)];
+            if (int1_compression[k] != 0.0) int1_compressed = 1;
+            if (int2_compression[k] != 0.0) int2_compressed = 1;
+        end
     endfunction
 
     // Random streams
@@ -261,6 +311,44 @@ module kaoda_model
         return value;
     endfunction
 
+    // Compression
+    //
+    // The OTA's input error at output level v is v/A0 + h(v). The linear
+    // coefficients hold the gain A0 at zero, and h(v), tabulated over +-clip
+    // from a DC sweep, is the rest. The charge balance of one step is then
+    //
+    //     v' + total_share h(v') = linear(v) + feedback_share h(v)
+    //
+    // with feedback_share = Cf/D and total_share = (Cf + Cs + Cr)/D, so h
+    // acts as a leakage that grows with the level. The left side is piecewise
+    // linear and rising on the table, and v' is read off it. Beyond +-clip the
+    // OTA has stopped and v' is clipped.
+    function automatic real excess(real level, real points [LEVELS], real clip);
+        real spacing = 2.0 * clip / (LEVELS - 1);
+        real position;
+        int k;
+        if (level <= -clip) return points[0];
+        if (level >= clip) return points[LEVELS - 1];
+        position = (level + clip) / spacing;
+        k = int'($floor(position));
+        if (k > LEVELS - 2) k = LEVELS - 2;
+        return points[k] + (position - k) * (points[k + 1] - points[k]);
+    endfunction
+
+    function automatic real settle(real target, real points [LEVELS], real clip, real total_share);
+        real spacing = 2.0 * clip / (LEVELS - 1);
+        real low;
+        real high;
+        if (target <= -clip + total_share * points[0]) return -clip;
+        if (target >= clip + total_share * points[LEVELS - 1]) return clip;
+        for (int k = 0; k + 1 < LEVELS; k++) begin
+            low = (-clip + k * spacing) + total_share * points[k];
+            high = (-clip + (k + 1) * spacing) + total_share * points[k + 1];
+            if (target <= high) return (-clip + k * spacing) + (target - low) / (high - low) * spacing;
+        end
+        return clip;
+    endfunction
+
     // parameters, noise amplitudes and the starting state
     initial begin
         string path;
@@ -326,8 +414,16 @@ module kaoda_model
                   + int2_input_gain * (int1 + int2_offset + noise(INT2_CS))
                   - int2_dac_gain * (feedback * reference_now + noise(INT2_CR))
                   + (int2_input_gain + int2_dac_gain) * (noise(INT2_SUM) + noise(INT2_OTA) + int2_flicker_noise);
-        int1_next = limit(int1_next, int1_clip);
-        int2_next = limit(int2_next, int2_clip);
+        if (int1_compressed)
+            int1_next = settle(int1_next + int1_feedback_share * excess(int1, int1_compression, int1_clip),
+                               int1_compression, int1_clip, int1_total_share);
+        else
+            int1_next = limit(int1_next, int1_clip);
+        if (int2_compressed)
+            int2_next = settle(int2_next + int2_feedback_share * excess(int2, int2_compression, int2_clip),
+                               int2_compression, int2_clip, int2_total_share);
+        else
+            int2_next = limit(int2_next, int2_clip);
 
         // new state, flicker for the next cycle, and the comparator
         int1 <= int1_next;

@@ -151,12 +151,14 @@ def test_finite_gain_of_int1_at_55_db():
     assert values["leakage"] == pytest.approx(0.5 / gain, rel=0.01)
     assert values["input_gain"] == pytest.approx(0.25 * (1 - 1.5 / gain), rel=1e-4)
     assert values["dac_gain"] == values["input_gain"]
-    assert model.finite_gain(math.inf, 2e-12, 2e-12, 8e-12) == {"leakage": 0.0, "input_gain": 0.25, "dac_gain": 0.25}
+    assert model.finite_gain(math.inf, 2e-12, 2e-12, 8e-12) == {"leakage": 0.0, "input_gain": 0.25, "dac_gain": 0.25,
+                                                                "feedback_share": 1.0, "total_share": 1.5}
 
 
-def test_int2_leaks_three_times_as_fast_as_int1():
+def test_int2_leaks_one_and_a_half_times_as_fast_as_int1():
+    # (Cs + Cr)/Cf is 3/4 for int2 and 1/2 for int1
     changes = model.ota_gain_changes(55)
-    assert changes["int2_leakage"] == pytest.approx(3 * changes["int1_leakage"], rel=0.01)
+    assert changes["int2_leakage"] == pytest.approx(1.5 * changes["int1_leakage"], rel=0.01)
     assert changes["int1_test_gain"] == changes["int1_input_gain"]
 
 
@@ -176,6 +178,47 @@ def test_int1_clip_holds_int1_and_lowers_the_sndr(ideal_sndr):
     assert model.sine_sndr({"int1_clip": clip}) < ideal_sndr[LENGTH] - 3
     unclipped = model.run(LENGTH, {"int1_clip": 0.45}, **sine()).bits
     assert np.array_equal(unclipped, model.python_bits(LENGTH, None, **sine()))
+
+
+# compression
+
+def compression_changes(name, clip, excess):
+    levels = np.linspace(-clip, clip, model.LEVELS)
+    return {f"{name}_clip": clip, **{f"{name}_compression_{k}": float(excess(level)) for k, level in enumerate(levels)}}
+
+
+def test_compression_matches_the_python_loop_bit_for_bit():
+    changes = model.ota_gain_changes(55) | compression_changes("int1", 1.0, lambda v: 0.05 * v ** 3)
+    changes |= compression_changes("int2", 0.5, lambda v: 0.2 * v ** 3 + 0.01 * v ** 2 * np.sign(v))
+    result = model.run(LENGTH, changes, **sine())
+    assert np.array_equal(result.bits, model.python_bits(LENGTH, changes, **sine()))
+    assert not np.array_equal(result.bits, model.python_bits(LENGTH, model.ota_gain_changes(55), **sine()))
+
+
+def test_a_linear_excess_is_a_lower_gain():
+    # h(v) = v (1/A1 - 1/A0) on top of the coefficients of A0 is the integrator of A1
+    low, high = 10 ** (40 / 20), 10 ** (60 / 20)
+    changes = model.ota_gain_changes(60)
+    for name in ("int1", "int2"):
+        changes |= compression_changes(name, 2.0, lambda v: v * (1 / low - 1 / high))
+    compressed = model.run(4096, changes, trace=True, **sine()).trace
+    linear = model.run(4096, model.ota_gain_changes(40) | {"int1_clip": 2.0, "int2_clip": 2.0}, trace=True,
+                       **sine()).trace
+    for name in ("int1", "int2"):
+        assert compressed[name] == pytest.approx(linear[name], abs=1e-9)
+
+
+def test_a_compressed_integrator_stops_at_its_clip():
+    changes = compression_changes("int1", 0.3, lambda v: 0.01 * v ** 3)
+    trace = model.run(LENGTH, changes, trace=True, **sine()).trace
+    assert np.max(np.abs(trace["int1"])) == 0.3
+
+
+def test_a_falling_compression_table_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, compression_changes("int2", 0.5, lambda v: -2 * v))
+    with pytest.raises(model.ModelError, match="falls"):
+        model.simulate(16, path, tmp_path)
 
 
 # failures

@@ -7,10 +7,10 @@ from kaoda import model, params
 from kaoda.runner import BenchError
 
 
-def sweep(gain, swing_high, swing_low=None, step=0.02, span=0.8, sign=1):
+def sweep(gain, swing_high, swing_low=None, step=0.02, span=1.4, sign=1):
     """A DC sweep of an amplifier whose incremental gain is gain*exp(-(output/swing)²), swing set on each side.
 
-    Its gain has fallen 20 dB at sqrt(ln 10) = 1.517 times the swing."""
+    Its gain has fallen to unity at sqrt(ln gain) times the swing."""
     swing_low = swing_high if swing_low is None else swing_low
     output = np.arange(-span, span + step / 2, step)
     middle = (output[1:] + output[:-1]) / 2
@@ -20,7 +20,15 @@ def sweep(gain, swing_high, swing_low=None, step=0.02, span=0.8, sign=1):
     return output, sign * (input - np.interp(0.0, output, input))
 
 
-DROP = math.sqrt(math.log(10))
+def stopping(gain, swing, stop=1.0, span=1.4, step=0.02):
+    """The same amplifier whose output stands still beyond `stop`, where the servo drives its input far off."""
+    output, input = sweep(gain, swing, span=span, step=step)
+    beyond = np.abs(output) > stop
+    input = np.where(beyond, input + np.sign(output) * 50 * (np.abs(output) - stop), input)
+    return np.where(beyond, np.sign(output) * stop, output), input
+
+
+UNITY = math.sqrt(math.log(1000.0))
 
 
 # Gain and clip
@@ -28,14 +36,14 @@ DROP = math.sqrt(math.log(10))
 def test_dc_gain_and_clip_of_a_known_amplifier():
     gain_db, clip = params.gain_and_clip(*sweep(1000.0, 0.4))
     assert gain_db == pytest.approx(60.0, abs=0.01)
-    assert clip == pytest.approx(0.4 * DROP, abs=0.005)
+    assert clip == pytest.approx(0.4 * UNITY, abs=0.005)
 
 
 def test_clip_is_the_smaller_side_in_both_orders():
     _, clip = params.gain_and_clip(*sweep(1000.0, 0.45, 0.3))
-    assert clip == pytest.approx(0.3 * DROP, abs=0.005)
+    assert clip == pytest.approx(0.3 * UNITY, abs=0.005)
     _, clip = params.gain_and_clip(*sweep(1000.0, 0.3, 0.45))
-    assert clip == pytest.approx(0.3 * DROP, abs=0.005)
+    assert clip == pytest.approx(0.3 * UNITY, abs=0.005)
 
 
 def test_inverting_amplifier_gives_the_same_figures():
@@ -44,12 +52,19 @@ def test_inverting_amplifier_gives_the_same_figures():
 
 def test_clip_beyond_the_sweep_is_its_end():
     _, clip = params.gain_and_clip(*sweep(1000.0, 5.0))
-    assert clip == pytest.approx(0.78)
+    assert clip == pytest.approx(1.4)
 
 
-def test_a_smaller_drop_gives_a_smaller_clip():
+def test_an_output_that_stands_still_is_clipped_where_it_stops():
+    # the gain is still above unity at 0.9 V, where the output stops
+    output, input = stopping(1000.0, 0.4, stop=0.9)
+    assert params.gain_and_clip(output, input)[1] == pytest.approx(0.9, abs=0.02)
+    assert params.gain_and_clip(*stopping(1000.0, 0.4, stop=1.3))[1] == pytest.approx(0.4 * UNITY, abs=0.005)
+
+
+def test_a_higher_stop_gives_a_smaller_clip():
     output, input = sweep(1000.0, 0.4)
-    assert params.gain_and_clip(output, input, drop_db=6.0)[1] < params.gain_and_clip(output, input)[1]
+    assert params.gain_and_clip(output, input, stop_db=20.0)[1] < params.gain_and_clip(output, input)[1]
 
 
 def test_garbled_or_short_sweeps_fail():
@@ -63,12 +78,41 @@ def test_garbled_or_short_sweeps_fail():
     with pytest.raises(BenchError, match="does not rise"):
         params.gain_and_clip(np.r_[output[:40], output[41], output[40], output[42:]], input)
     with pytest.raises(BenchError, match="zero output"):
-        params.gain_and_clip(output[45:], input[45:])
+        params.gain_and_clip(output[75:], input[75:])
 
 
 def test_gain_that_falls_near_zero_output_fails():
     with pytest.raises(BenchError, match="within"):
-        params.gain_and_clip(*sweep(1000.0, 0.05, span=0.2))
+        params.gain_and_clip(*sweep(1000.0, 0.03, span=0.16, step=0.01))
+
+
+# Compression
+
+def test_compression_of_a_known_amplifier():
+    output, input = sweep(1000.0, 0.4)
+    gain_db, clip = params.gain_and_clip(output, input)
+    table = params.compression(output, input, gain_db, clip)
+    levels = np.linspace(-clip, clip, model.LEVELS)
+    assert len(table) == model.LEVELS
+    # the middle point is at zero output, and h is odd and grows with the level
+    assert table[model.LEVELS // 2] == pytest.approx(0.0, abs=1e-9)
+    assert table == pytest.approx(-table[::-1], abs=1e-9)
+    assert np.all(np.diff(table[model.LEVELS // 2:]) > 0)
+    # input(v) of the sweep, less v/A0, at one level
+    expected = np.interp(levels[-3], output, input) - levels[-3] / 10 ** (gain_db / 20)
+    assert table[-3] == pytest.approx(expected, rel=1e-9)
+
+
+def test_compression_of_an_inverting_amplifier_has_the_same_sign():
+    output, input = sweep(300.0, 0.4, sign=-1)
+    gain_db, clip = params.gain_and_clip(output, input)
+    assert params.compression(output, input, gain_db, clip)[-1] > 0
+
+
+def test_compression_past_the_sweep_fails():
+    output, input = sweep(1000.0, 0.4)
+    with pytest.raises(BenchError, match="not the clip"):
+        params.compression(output, input, 60.0, 1.6)
 
 
 # Noise
@@ -122,8 +166,12 @@ def figures(**changed):
     return values | changed
 
 
+def tables(value=0.0):
+    return {name: np.linspace(-value, value, model.LEVELS) for name in ("int1", "int2")}
+
+
 def test_changes_are_model_parameters():
-    changes = params.model_changes(figures(), 125.0)
+    changes = params.model_changes(figures(), 125.0, tables(0.01))
     assert set(changes) <= set(model.IDEAL)
     expected = set(model.IDEAL) - {"reference", "seed"}
     assert set(changes) == expected
@@ -131,7 +179,7 @@ def test_changes_are_model_parameters():
 
 
 def test_coefficients_follow_the_gain_and_the_modes():
-    changes = params.model_changes(figures(), 27.0)
+    changes = params.model_changes(figures(), 27.0, tables())
     leak = model.finite_gain(60.0, *model.CAPACITORS["int1"])
     assert changes["int1_leakage"] == leak["leakage"]
     assert changes["int1_dac_gain"] == leak["dac_gain"]
@@ -145,14 +193,15 @@ def test_coefficients_follow_the_gain_and_the_modes():
 
 
 def test_a_very_high_gain_gives_the_ideal_coefficients():
-    changes = params.model_changes(figures(ota1_gain_db=240.0, ota2_gain_db=240.0, gain_normal_error_pct=0.0), 27.0)
+    changes = params.model_changes(figures(ota1_gain_db=240.0, ota2_gain_db=240.0, gain_normal_error_pct=0.0), 27.0,
+                                   tables())
     for name in ("int1_input_gain", "int1_dac_gain", "int2_input_gain", "int2_dac_gain"):
         assert changes[name] == pytest.approx(model.IDEAL[name], rel=1e-9)
     assert changes["int1_leakage"] < 1e-9
 
 
 def test_offset_signs_and_scales():
-    changes = params.model_changes(figures(), 27.0)
+    changes = params.model_changes(figures(), 27.0, tables())
     # y goes high above +3 mV less the offset, so -3 mV at the comparator's input is +3 mV in the model
     assert changes["comp_offset"] == pytest.approx(3e-3)
     # int2's OTA input at +2 mV takes (Cs2 + Cr2)/Cs2 = 1.5 times that off int2's input
@@ -160,7 +209,7 @@ def test_offset_signs_and_scales():
 
 
 def test_capacitors_and_noise_follow_the_corner():
-    changes = params.model_changes(figures(unit_capacitor_ff=225.0), -40.0)
+    changes = params.model_changes(figures(unit_capacitor_ff=225.0), -40.0, tables())
     assert changes["int1_cs"] == pytest.approx(1.8e-12)
     assert changes["int1_cr"] == pytest.approx(1.8e-12)
     assert changes["int2_cs"] == pytest.approx(0.45e-12)
@@ -176,9 +225,9 @@ def test_missing_figure_fails():
     values = figures()
     del values["comp_offset_mv"]
     with pytest.raises(BenchError, match="comp_offset_mv"):
-        params.model_changes(values, 27.0)
+        params.model_changes(values, 27.0, tables())
     with pytest.raises(BenchError, match="ota1_gain_db"):
-        params.model_changes(figures(ota1_gain_db=math.nan), 27.0)
+        params.model_changes(figures(ota1_gain_db=math.nan), 27.0, tables())
 
 
 # Logs and decks
