@@ -111,8 +111,9 @@ signoff:
 
 test: build pytest signoff
 
-# the main job at the typical corner: the whole modulator on transistors
-tt:
+# the main job at the typical corner: the whole modulator on transistors, with
+# the drawn int1 and the model that it is compared with built first
+tt: build
 	signoff sim signoff/kaoda.toml mean400 --corner tt --at stimulus=plus,minus,test
 
 # once: the whole-modulator rows and int1's coefficients (four mismatch
@@ -120,7 +121,7 @@ tt:
 # breakpoint spacing and a smaller step. The three runs go in parallel and
 # their figures are read from the logs, because signoff sim exits 1 for
 # mean400 while model_agreement has no model figure.
-tolerance:
+tolerance: build
 	mkdir -p build
 	KAODA_TOLERANCE=tight signoff sim signoff/kaoda.toml mean400 --corner tt \
 		--at stimulus=plus,minus,test --out build/signoff/tight_mean400 > build/tight_mean400.log 2>&1 & \
@@ -133,7 +134,7 @@ tolerance:
 # once: each block's shortest bench at the crossings beyond the sign-off
 # corners, tabled in doc/crossings.rst
 CROSSINGS := ss_1v08_125,ff_1v08_125,ff_1v32_m40,tt_passives_bcs,tt_passives_wcs
-crossings:
+crossings: build
 	mkdir -p build
 	signoff sim benches/crossings.toml int1_gain int1_loop int2_loop comp clkgen --corner $(CROSSINGS) \
 		--out build/signoff/crossings > build/crossings_blocks.log 2>&1; status=$$?; cat build/crossings_blocks.log; exit $$status

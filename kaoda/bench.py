@@ -1,4 +1,4 @@
-"""Whole-modulator command benches, run by signoff: python3 -m kaoda.bench mean400|sine|supply|waveform."""
+"""Whole-modulator command benches, run by signoff: python3 -m kaoda.bench mean400|sine|supply|waveform|overload."""
 
 import math
 import os
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from kaoda import measure, model, params
-from kaoda.fixture import P2_DELAY_NS, PERIOD_NS, fixture_sources, p2_fall_ns
+from kaoda.fixture import P2_DELAY_NS, PERIOD_NS, fixture_sources, p2_fall_ns, stepped
 from kaoda.runner import ROOT, BenchError, Stalled, environment, header_lines, simulate
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
@@ -25,6 +25,15 @@ WAVEFORM_CYCLES = 30
 SINE_HZ = 4e3
 SINE_CYCLES = 256
 STIMULI = {"plus": 0.15, "minus": -0.15}
+
+# 1.5 times full scale for OVERLOAD_CYCLES after the settling cycles, then
+# +0.15 V again; the record runs on for RECOVERY_CYCLES, and recovery is read
+# from a running mean of y over RECOVERY_WINDOW cycles
+OVERLOAD_V = 0.9
+OVERLOAD_CYCLES = 40
+RECOVERY_CYCLES = 160
+RECOVERY_WINDOW = 32
+INPUT_LEAD_NS = 300.0
 
 # half-scale test pattern, mean +1/2, launched on the rise of p2 as the logic does
 TEST_PATTERN = (1, 1, 1, 0)
@@ -95,7 +104,11 @@ CHECK_FROM_CYCLE = 8
 
 
 class Rejected(BenchError):
-    """The segment ran to its end, but a decision in it failed its check."""
+    """The segment ran to its end, but a decision in it failed its check; `count` says how many failed."""
+
+    def __init__(self, message, count=1):
+        super().__init__(message)
+        self.count = count
 
 
 @dataclass
@@ -123,18 +136,14 @@ class Run:
 
 def tdata_source(bits, level, start_ns=0.0, stop_ns=None):
     """PWL for tdata launched on each rising edge of p2, as the logic does."""
-    points = [(0.0, bits[0])]
-    for cycle in range(1, len(bits)):
-        if bits[cycle] != bits[cycle - 1]:
-            edge = (cycle - 1) * PERIOD_NS + P2_DELAY_NS
-            points += [(edge, bits[cycle - 1]), (edge + 2.0, bits[cycle])]
-    if start_ns:
-        before = [point for point in points if point[0] <= start_ns]
-        points = [(0.0, before[-1][1])] + [(when - start_ns, bit) for when, bit in points if when > start_ns]
-    if stop_ns is not None:
-        points = [point for point in points if point[0] <= stop_ns + 10.0]
-    text = " ".join(f"{when:.3f}n {bit * level:g}" for when, bit in points)
-    return f"vtdata tdata_source 0 pwl({text})\nrtdata tdata_source tdata 50"
+    text = stepped([bit * level for bit in bits], PERIOD_NS - P2_DELAY_NS, start_ns, stop_ns)
+    return f"vtdata tdata_source 0 {text}\nrtdata tdata_source tdata 50"
+
+
+def overload_levels(cycles):
+    """The differential input of each cycle of the overload bench."""
+    return [OVERLOAD_V if SETTLE_CYCLES <= cycle < SETTLE_CYCLES + OVERLOAD_CYCLES else STIMULI["plus"]
+            for cycle in range(cycles)]
 
 
 def stimulus_lines(run, start_ns, stop_ns):
@@ -148,6 +157,12 @@ def stimulus_lines(run, start_ns, stop_ns):
     if run.stimulus in STIMULI:
         half = STIMULI[run.stimulus] / 2
         return [f"vinp inp_source 0 {run.supply / 2 + half:g}", f"vinn inn_source 0 {run.supply / 2 - half:g}",
+                *inputs, "vtest test 0 0", "vtdata tdata 0 0"]
+    if run.stimulus == "overload":
+        # the input moves in p2, before the cycle whose p1 samples it
+        levels = overload_levels(run.cycles)
+        return [f"vinp inp_source 0 {stepped([run.supply / 2 + level / 2 for level in levels], INPUT_LEAD_NS, start_ns, stop_ns)}",
+                f"vinn inn_source 0 {stepped([run.supply / 2 - level / 2 for level in levels], INPUT_LEAD_NS, start_ns, stop_ns)}",
                 *inputs, "vtest test 0 0", "vtdata tdata 0 0"]
     if run.stimulus == "test":
         bits = [TEST_PATTERN[cycle % len(TEST_PATTERN)] for cycle in range(run.cycles)]
@@ -291,6 +306,7 @@ class Record:
     columns: list = field(default_factory=list)
     stalls: list = field(default_factory=list)
     rejected: list = field(default_factory=list)
+    discarded_decisions: int = 0
     cpu_s: float = 0.0
     points: int = 0
 
@@ -326,7 +342,7 @@ def check_segment(path, start_ns, run):
                                   U2_BEFORE_FALL_NS * 1e-9, HOLD_AFTER_FALL_NS * 1e-9, measure.PERIOD,
                                   run.supply, DECISION_MARGIN_V, end=time[-1])
     except measure.MeasureError as error:
-        raise Rejected(str(error)) from error
+        raise Rejected(str(error), getattr(error, "count", 1)) from error
 
 
 def simulate_segments(folder, run):
@@ -354,6 +370,7 @@ def simulate_segments(folder, run):
                     print("stall: " + record.stalls[-1].replace("=", " is "), flush=True)
                 else:
                     record.rejected.append(f"segment {index}, attempt {number}: {failure} ({kept}.log)")
+                    record.discarded_decisions += failure.count
                     print("rejected: " + record.rejected[-1].replace("=", " is "), flush=True)
                 for suffix in (".sp", ".log"):
                     if deck.with_suffix(suffix).exists():
@@ -406,6 +423,19 @@ def model_agreement(folder, run, mean):
     return {"model_mean": model_mean, "model_gap_pct": 100 * abs(model_mean - mean)}
 
 
+def model_recovery(folder, run):
+    """The model's recovery from the same overload, with its parameters from this corner's block runs."""
+    (folder / "parameters").mkdir(exist_ok=True)
+    changes, _ = params.extract(folder / "parameters")
+    step = model.Step(SETTLE_CYCLES, SETTLE_CYCLES + OVERLOAD_CYCLES, OVERLOAD_V)
+    result = model.run(run.cycles + 1, changes, dc=STIMULI["plus"], step=step, trace=True)
+    # bits[n] is the decision that ends cycle n - 1, as the transistors' decisions are counted
+    return {"model_recovery_cycles": measure.recovery_cycles(result.bits[1:], step.stop, ideal_mean("plus"),
+                                                            RECOVERY_WINDOW),
+            "model_int1_peak_v": float(np.max(np.abs(result.trace["int1"]))),
+            "model_int2_peak_v": float(np.max(np.abs(result.trace["int2"])))}
+
+
 def configure(kind):
     tolerance = TOLERANCES.get(os.environ.get("KAODA_TOLERANCE", "normal"))
     if tolerance is None:
@@ -420,6 +450,8 @@ def configure(kind):
         stimulus, cycles = "plus", SUPPLY_CYCLES[1] + 1
     elif kind == "waveform":
         stimulus, cycles = "plus", WAVEFORM_CYCLES
+    elif kind == "overload":
+        stimulus, cycles = "overload", SETTLE_CYCLES + OVERLOAD_CYCLES + RECOVERY_CYCLES + 1
     else:
         raise BenchError(f"unknown bench {kind!r}")
     return Run(kind, stimulus, cycles, supply, supply_digital, tolerance)
@@ -433,8 +465,9 @@ def run_bench(kind):
     time, columns = record.arrays()
     y, u2p, u2n, ready = columns[:4]
     (bits, checked), cycles = decisions(time, y, u2p - u2n, run)
-    figures = {"decisions_checked": checked, "wrong_decisions": 0, "stalls": len(record.stalls),
-               "rejected_segments": len(record.rejected),
+    # every kept decision passed its check; what failed lies in the attempts that were run again
+    figures = {"decisions_checked": checked, "discarded_wrong_decisions": record.discarded_decisions,
+               "stalls": len(record.stalls), "rejected_segments": len(record.rejected),
                "segments": len(run.segments()), "cpu_s": record.cpu_s,
                "cpu_s_per_cycle": record.cpu_s / run.cycles, "points_per_cycle": record.points / run.cycles,
                "wall_s": clock.time() - started}
@@ -451,6 +484,13 @@ def run_bench(kind):
         else:
             amplitude, _ = measure.sine_fit(counted, SINE_HZ * measure.PERIOD)
             figures |= {"amplitude": amplitude, "amplitude_error_pct": 100 * abs(amplitude - 0.5)}
+    elif kind == "overload":
+        if measure.sample_bits(time, ready, [SETTLE_CYCLES * measure.PERIOD], run.supply)[0] != 1:
+            raise BenchError("ready is low when the overload starts")
+        step = SETTLE_CYCLES + OVERLOAD_CYCLES - cycles[0]
+        figures["recovery_cycles"] = measure.recovery_cycles(bits, step, ideal_mean("plus"), RECOVERY_WINDOW)
+        figures["u2_peak_v"] = float(np.max(np.abs(u2p - u2n)[time > SETTLE_CYCLES * measure.PERIOD]))
+        figures |= model_recovery(folder, run)
     else:
         np.savetxt(folder / "waveform.txt", np.column_stack([time, *columns]), fmt="%.10e",
                    header="time " + " ".join(check_vectors(run)))
@@ -460,7 +500,7 @@ def run_bench(kind):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: python3 -m kaoda.bench mean400|sine|supply|waveform", file=sys.stderr)
+        print("usage: python3 -m kaoda.bench mean400|sine|supply|waveform|overload", file=sys.stderr)
         return 2
     try:
         run_bench(arguments[0])

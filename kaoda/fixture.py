@@ -44,3 +44,19 @@ def fixture_sources(start_ns, supply, supply_digital):
             *ramp("vcm", "vcm", start_ns, supply / 2, 5),
             *pulse("p1", "p1", P1_DELAY_NS, start_ns, supply_digital),
             *pulse("p2", "p2", P2_DELAY_NS, start_ns, supply_digital)]
+
+
+def stepped(levels, lead_ns, start_ns=0.0, stop_ns=None, edge_ns=2.0):
+    """PWL that moves to levels[n] lead_ns before cycle n starts, as seen from a segment that starts at start_ns
+    and, with stop_ns, ends there."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            edge = cycle * PERIOD_NS - lead_ns
+            points += [(edge, levels[cycle - 1]), (edge + edge_ns, levels[cycle])]
+    if start_ns:
+        before = [point for point in points if point[0] <= start_ns]
+        points = [(0.0, before[-1][1])] + [(when - start_ns, level) for when, level in points if when > start_ns]
+    if stop_ns is not None:
+        points = [point for point in points if point[0] <= stop_ns + 10.0]
+    return "pwl(" + " ".join(f"{when:.3f}n {level:g}" for when, level in points) + ")"

@@ -19,7 +19,7 @@ import resource
 import numpy as np
 
 from kaoda import measure
-from kaoda.fixture import PERIOD_NS, P2_DELAY_NS, fixture_sources, p2_fall_ns
+from kaoda.fixture import PERIOD_NS, P2_DELAY_NS, fixture_sources, p2_fall_ns, stepped
 from kaoda.runner import ROOT, BenchError, Stalled, environment, header_lines, simulate
 
 FULL_SCALE = 0.6
@@ -52,20 +52,6 @@ def kept_cycles(block):
     arrives, and not its last, in whose p2 the next block's input arrives."""
     first = SETTLE_CYCLES + block * BLOCK_CYCLES
     return range(first + 1, first + BLOCK_CYCLES - 1)
-
-
-def pwl(times_levels):
-    return "pwl(" + " ".join(f"{time:.3f}n {level:g}" for time, level in times_levels) + ")"
-
-
-def stepped(levels, lead_ns, edge_ns=2.0):
-    """PWL points that move to levels[n] lead_ns before cycle n starts."""
-    points = [(0.0, levels[0])]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            edge = cycle * PERIOD_NS - lead_ns
-            points += [(edge, levels[cycle - 1]), (edge + edge_ns, levels[cycle])]
-    return pwl(points)
 
 
 def stimulus_lines(supply, supply_digital):

@@ -12,6 +12,14 @@ class MeasureError(ValueError):
     """The waveform or bitstream cannot give a trustworthy figure."""
 
 
+class DecisionError(MeasureError):
+    """Decisions that went against u2, or a y that did not hold; `count` says how many."""
+
+    def __init__(self, message, count):
+        super().__init__(message)
+        self.count = count
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file with `columns` vectors into time and value arrays."""
     try:
@@ -65,6 +73,26 @@ def bitstream_mean(bits):
     """Mean of the bitstream with y read as +1 and -1, in units of full scale."""
     bits = check_bits(bits)
     return float(np.mean(2 * bits - 1))
+
+
+def recovery_cycles(bits, step, target, window=32):
+    """Cycles from `step`, where the input returns within range, until the mean of y (as +1 and -1) over the
+    last `window` cycles is within one bit (2/window) of `target` and stays there to the end of the record.
+
+    The record must run on for at least a whole window after that, or the recovery is not shown."""
+    bits = check_bits(bits)
+    if not window <= step < len(bits):
+        raise MeasureError(f"a step at cycle {step} leaves no window of {window} cycles before it in "
+                           f"{len(bits)} bits")
+    running = np.convolve(2.0 * bits - 1.0, np.ones(window) / window, mode="valid")
+    # running[k] is the mean of cycles k to k + window - 1; the cycle that ends it is k + window - 1
+    after = running[step - window + 1:]
+    outside = np.flatnonzero(np.abs(after - target) > 2.0 / window + 1e-12)
+    recovered = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if len(after) - recovered < window:
+        raise MeasureError(f"the running mean is not back within one bit of {target:g} for a whole window "
+                           f"before the record ends, {len(after)} cycles after the step")
+    return recovered
 
 
 def sine_fit(bits, cycles_per_sample):
@@ -122,14 +150,14 @@ def checked_decisions(time, y, u2, falls, before, hold, period, supply, margin, 
         levels = np.concatenate([np.interp([fall + hold, stop], time, y), y[first:after]])
         level = held_level(levels, supply)
         if level is None:
-            raise MeasureError(f"y does not hold one level after the decision at {fall:.6g} s "
-                               f"(it spans {levels.min():.3f} to {levels.max():.3f} V)")
+            raise DecisionError(f"y does not hold one level after the decision at {fall:.6g} s "
+                                f"(it spans {levels.min():.3f} to {levels.max():.3f} V)", 1)
         bits[index] = level
     u2_before = np.interp(falls - before, time, u2)
     decided = np.abs(u2_before) > margin
     wrong = np.flatnonzero(decided & (bits != (u2_before > 0)))
     if len(wrong):
         first = wrong[0]
-        raise MeasureError(f"{len(wrong)} decisions against u2, the first at {falls[first]:.6g} s "
-                           f"against {1e3 * u2_before[first]:+.1f} mV")
+        raise DecisionError(f"{len(wrong)} decisions against u2, the first at {falls[first]:.6g} s "
+                            f"against {1e3 * u2_before[first]:+.1f} mV", len(wrong))
     return bits, int(decided.sum())

@@ -121,9 +121,18 @@ def build():
         raise ModelError(f"make model failed:\n{result.stdout}{result.stderr}")
 
 
-def input_at(n, dc, amplitude, frequency):
+@dataclass(frozen=True)
+class Step:
+    """The DC input takes `dc` from cycle `start` up to cycle `stop`, as for an overload."""
+    start: int
+    stop: int
+    dc: float
+
+
+def input_at(n, dc, amplitude, frequency, step=None):
     # the testbench's own expression, in the same order, so that the two agree bit for bit
-    return dc + amplitude * math.sin(2.0 * math.pi * frequency * n / RATE)
+    level = step.dc if step is not None and step.start <= n < step.stop else dc
+    return level + amplitude * math.sin(2.0 * math.pi * frequency * n / RATE)
 
 
 def read_bits(path, cycles):
@@ -156,7 +165,7 @@ def printed_parameters(stdout):
 
 
 def simulate(cycles, parameter_file, folder, dc=0.0, amplitude=0.0, frequency=0.0, tdata=None, trace=False,
-             binary=BINARY):
+             binary=BINARY, step=None):
     """Run the testbench binary on a parameter file that is already written."""
     folder = Path(folder)
     bits_path = folder / "bits.txt"
@@ -165,6 +174,8 @@ def simulate(cycles, parameter_file, folder, dc=0.0, amplitude=0.0, frequency=0.
                f"+dc={dc!r}", f"+amplitude={amplitude!r}", f"+frequency={frequency!r}"]
     if tdata is not None:
         command.append(f"+tdata={tdata}")
+    if step is not None:
+        command += [f"+step_start={step.start}", f"+step_stop={step.stop}", f"+step_dc={step.dc!r}"]
     if trace:
         command.append(f"+trace={trace_path}")
     try:
@@ -177,15 +188,16 @@ def simulate(cycles, parameter_file, folder, dc=0.0, amplitude=0.0, frequency=0.
                printed_parameters(result.stdout))
 
 
-def run(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdata=None, trace=False, binary=BINARY):
+def run(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdata=None, trace=False, binary=BINARY,
+        step=None):
     """Run the model with the ideal parameters and `changes`, in a scratch folder."""
     with tempfile.TemporaryDirectory(prefix="kaoda_model_") as folder:
         parameter_file = Path(folder) / "parameters.txt"
         write_parameters(parameter_file, changes)
-        return simulate(cycles, parameter_file, folder, dc, amplitude, frequency, tdata, trace, binary)
+        return simulate(cycles, parameter_file, folder, dc, amplitude, frequency, tdata, trace, binary, step)
 
 
-def python_bits(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdata=None):
+def python_bits(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdata=None, step=None):
     """The model's difference equations without noise, in Python, for checking the binary."""
     p = settings(changes)
     noisy = [name for name in NOISE if p[name] != 0.0]
@@ -221,7 +233,7 @@ def python_bits(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdat
                 return (-clip + k * spacing) + (target - low) / (high - low) * spacing
         return clip
 
-    def step(name, next_level, level):
+    def advance(name, next_level, level):
         points = table(name)
         if any(point != 0.0 for point in points):
             return settle(next_level + p[f"{name}_feedback_share"] * excess(level, points, p[f"{name}_clip"]),
@@ -240,11 +252,11 @@ def python_bits(cycles, changes=None, dc=0.0, amplitude=0.0, frequency=0.0, tdat
             sample = (reference if tdata[n % len(tdata)] == "1" else -reference) + p["int1_test_offset"]
         else:
             gain = p["int1_input_gain"]
-            sample = input_at(n, dc, amplitude, frequency) + p["int1_offset"]
+            sample = input_at(n, dc, amplitude, frequency, step) + p["int1_offset"]
         int1_next = (1.0 - p["int1_leakage"]) * int1 + gain * sample - p["int1_dac_gain"] * (feedback * reference)
         int2_next = ((1.0 - p["int2_leakage"]) * int2 + p["int2_input_gain"] * (int1 + p["int2_offset"])
                      - p["int2_dac_gain"] * (feedback * reference))
-        int1, int2 = step("int1", int1_next, int1), step("int2", int2_next, int2)
+        int1, int2 = advance("int1", int1_next, int1), advance("int2", int2_next, int2)
         y = int2 + p["comp_offset"] >= 0.0
     return bits
 

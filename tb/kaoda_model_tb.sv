@@ -20,6 +20,9 @@ module kaoda_model_tb;
     real dc = 0.0;
     real amplitude = 0.0;
     real frequency = 0.0;
+    int step_start = 0;
+    int step_stop = 0;
+    real step_dc = 0.0;
     string pattern = "";
     int bits_file = 0;
     int trace_file = 0;
@@ -31,8 +34,10 @@ module kaoda_model_tb;
         forever #(PERIOD / 2.0) clock = ~clock;
     end
 
+    // a step of the DC input, such as an overload, from step_start up to step_stop
     function automatic real input_at(int n);
-        return dc + amplitude * $sin(2.0 * PI * frequency * n / RATE);
+        real level = (n >= step_start && n < step_stop) ? step_dc : dc;
+        return level + amplitude * $sin(2.0 * PI * frequency * n / RATE);
     endfunction
 
     function automatic logic tdata_at(int n);
@@ -68,6 +73,15 @@ module kaoda_model_tb;
         dc = real_plusarg("dc", 0.0);
         amplitude = real_plusarg("amplitude", 0.0);
         frequency = real_plusarg("frequency", 0.0);
+        step_dc = real_plusarg("step_dc", 0.0);
+        count = real_plusarg("step_start", 0.0);
+        step_start = int'(count);
+        if (count < 0 || count != $floor(count) || count > 2.0 ** 30)
+            $fatal(1, "kaoda_model_tb: +step_start=N must give a whole number of cycles");
+        count = real_plusarg("step_stop", 0.0);
+        step_stop = int'(count);
+        if (count < 0 || count != $floor(count) || count > 2.0 ** 30)
+            $fatal(1, "kaoda_model_tb: +step_stop=N must give a whole number of cycles");
 
         // A pattern of tdata selects the test mode, and the input is then unused.
         test = 1'b0;

@@ -212,3 +212,42 @@ def test_a_segment_is_checked_up_to_its_end():
     with pytest.raises(measure.MeasureError, match="cover"):
         measure.checked_decisions(time[keep], y[keep], u2[keep], falls[:3], 0.5e-9, 30e-9,
                                   measure.PERIOD, 1.2, 5e-3, end=end + 1e-6)
+
+
+# overload recovery
+
+QUARTER = [1, 1, 0, 1, 0, 1, 1, 0]
+
+
+def overload_record(after=200, step=64):
+    return np.array([1] * step + (QUARTER * (after // 8 + 1))[:after])
+
+
+def test_recovery_of_a_known_record():
+    # the window ending 28 cycles after the step holds 29 cycles of the pattern and 21 ones
+    assert measure.recovery_cycles(overload_record(), 64, 0.25) == 28
+
+
+def test_recovery_of_the_opposite_sign():
+    assert measure.recovery_cycles(1 - overload_record(), 64, -0.25) == 28
+
+
+def test_a_later_excursion_moves_the_recovery():
+    bits = overload_record()
+    # two more ones 100 and 103 cycles after the step put every window that holds both out by two
+    bits[64 + 100] = bits[64 + 103] = 1
+    assert measure.recovery_cycles(bits, 64, 0.25) == 100 + 32
+
+
+def test_a_record_that_does_not_recover_fails():
+    with pytest.raises(measure.MeasureError, match="not back"):
+        measure.recovery_cycles(np.ones(300, dtype=int), 64, 0.25)
+    with pytest.raises(measure.MeasureError, match="not back"):
+        measure.recovery_cycles(overload_record(after=40), 64, 0.25)
+
+
+def test_garbled_recovery_inputs_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_cycles(overload_record() * 2, 64, 0.25)
+    with pytest.raises(measure.MeasureError, match="no window"):
+        measure.recovery_cycles(overload_record(step=10), 10, 0.25)
