@@ -3,7 +3,9 @@
 // with the levels 0, +1/2 and -1/2 in turn and counts the ones of y over 16384
 // cycles of each, which gives offset_word and gain_word. A sinc3 decimator by 128
 // filters y, and each output has the offset removed and is scaled by 8192/gain_word
-// through a reciprocal that a sequential divider works out once a run.
+// through a reciprocal that a sequential divider works out once a run. A run whose
+// words fall outside their windows (a dead loop reads N0 of 0 or 16384) loads the
+// reset words instead and raises cal_error, and no output is valid until a run passes.
 
 module kaoda_digital (
     input  logic               clk,
@@ -29,6 +31,7 @@ module kaoda_digital (
     localparam int HALF_COUNT = 8192;
     localparam int GAIN_LOWEST = 4096;
     localparam int GAIN_HIGHEST = 16383;
+    localparam int OFFSET_LIMIT = 1024;
     localparam logic [15:0] UNITY_RECIPROCAL = 16'd16384;
 
     // The decimator's impulse response is 382 samples long. Ten more cover the
@@ -191,11 +194,15 @@ module kaoda_digital (
     logic signed [14:0] offset_count;
     logic signed [15:0] gain_count;
     logic gain_accepted;
+    logic offset_accepted;
+    logic run_accepted;
 
     always_comb begin
         offset_count = $signed(ones_zero - 15'(HALF_COUNT));
         gain_count = $signed({1'b0, ones_plus}) - $signed({1'b0, ones_minus});
         gain_accepted = gain_count >= 16'(GAIN_LOWEST) && gain_count <= 16'(GAIN_HIGHEST);
+        offset_accepted = offset_count >= 15'(-OFFSET_LIMIT) && offset_count <= 15'(OFFSET_LIMIT);
+        run_accepted = gain_accepted && offset_accepted;
     end
 
     // The divider starts on the first cycle of DIVIDE, because the edge that
@@ -217,7 +224,8 @@ module kaoda_digital (
     );
 
     // The words, the reciprocal and the flags load together, so a rerun never
-    // pairs a new offset with an old gain.
+    // pairs a new offset with an old gain. A rejected run loads the reset words,
+    // because a dead loop's offset would cancel its own output to exactly 0.
     logic [15:0] reciprocal;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -229,10 +237,16 @@ module kaoda_digital (
             cal_done <= 1'b0;
         end else begin
             if (state == DIVIDE && next_state == DONE) begin
-                offset_word <= offset_count;
-                gain_word <= gain_count;
-                reciprocal <= gain_accepted ? quotient : UNITY_RECIPROCAL;
-                cal_error <= !gain_accepted;
+                if (run_accepted) begin
+                    offset_word <= offset_count;
+                    gain_word <= gain_count;
+                    reciprocal <= quotient;
+                end else begin
+                    offset_word <= '0;
+                    gain_word <= 16'(HALF_COUNT);
+                    reciprocal <= UNITY_RECIPROCAL;
+                end
+                cal_error <= !run_accepted;
             end
             cal_done <= next_state == DONE;
         end
@@ -275,13 +289,15 @@ module kaoda_digital (
         else corrected = 24'(scaled);
     end
 
+    // cal_error loads on the first edge of DONE, long before flushed, so
+    // dout_valid always sees the current run's flag.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             dout <= '0;
             dout_valid <= 1'b0;
         end else begin
             if (decimated_ready) dout <= corrected;
-            dout_valid <= decimated_ready && next_state == DONE && flushed;
+            dout_valid <= decimated_ready && next_state == DONE && flushed && !cal_error;
         end
 
 endmodule

@@ -11,6 +11,7 @@ module kaoda_digital_tb;
     localparam int SYNC_CYCLES = 3;
     localparam int DIVIDE_CYCLES = 18;
     localparam int WORD_TOLERANCE = 3;
+    localparam int OFFSET_LIMIT = 1024;
     localparam int PHASES = 128;
     localparam longint FULL_SCALE = 64'sd2097152;
     localparam longint HIGHEST_OUT = 64'sd8388607;
@@ -171,6 +172,14 @@ module kaoda_digital_tb;
         '{-3.0e-3, 1.02, -0.1e-3, -3.0e-4, 55.0, -0.4}
     };
 
+    // Offsets at the window of 1024 counts (75 mV at a gain of 1), which only
+    // the window cases use: 90 mV is rejected either way and 70 mV is taken.
+    injection_t window_injections [3] = '{
+        '{90.0e-3, 1.0, 0.0, 0.0, 0.0, 0.1},
+        '{-90.0e-3, 1.0, 0.0, 0.0, 0.0, -0.1},
+        '{70.0e-3, 1.0, 0.0, 0.0, 0.0, -0.2}
+    };
+
     // Leakage and coefficients of an integrator with an OTA of finite gain,
     // the charge balance that kaoda.model.finite_gain uses.
     task automatic finite_gain(input real gain_db, input real cs, input real cr, input real cf,
@@ -193,11 +202,19 @@ module kaoda_digital_tb;
     int injected = 0;
 
     task automatic inject(int entry);
-        injection_t e = injections[entry];
+        injected = entry;
+        apply(injections[entry]);
+    endtask
+
+    task automatic inject_window(int entry);
+        injected = $size(injections) + entry;
+        apply(window_injections[entry]);
+    endtask
+
+    task automatic apply(injection_t e);
         real leakage;
         real input_gain;
         real dac_gain;
-        injected = entry;
         finite_gain(e.ota_gain_db, 2.0e-12, 2.0e-12, 8.0e-12, leakage, input_gain, dac_gain);
         model.int1_leakage = leakage;
         model.int1_dac_gain = dac_gain;
@@ -232,44 +249,67 @@ module kaoda_digital_tb;
     real word_error = 0.0;
     int model_runs = 0;
     int exact_runs = 0;
+    int rejected_runs = 0;
 
-    function automatic bit accepted(longint gain);
+    function automatic bit gain_accepted(longint gain);
         return gain >= 4096 && gain <= 16383;
     endfunction
 
-    function automatic longint reciprocal_of(longint gain, bit is_accepted);
-        return is_accepted ? (64'sd134217728 / gain) : 64'sd16384;
+    function automatic bit accepted(real offset, real gain);
+        return offset >= -OFFSET_LIMIT && offset <= OFFSET_LIMIT && gain >= 4096.0 && gain <= 16383.0;
+    endfunction
+
+    function automatic longint reciprocal_of(longint gain);
+        return gain_accepted(gain) ? (64'sd134217728 / gain) : 64'sd16384;
+    endfunction
+
+    // A rejected run must hold the reset words and raise cal_error. What it
+    // measured stays inside the logic, so the bench reads offset_count and
+    // gain_count there to see that the counters and the reason are right.
+    function automatic void check_held(bit expect_accepted, string name);
+        if (expect_accepted) begin
+            if (offset_word != dut.offset_count || gain_word != dut.gain_count)
+                fail($sformatf("%s: words %0d and %0d held for a run that measured %0d and %0d", name, offset_word,
+                               gain_word, dut.offset_count, dut.gain_count));
+        end else begin
+            if (offset_word != 15'sd0 || gain_word != 16'sd8192)
+                fail($sformatf("%s: words %0d and %0d held for a rejected run, not the reset words", name,
+                               offset_word, gain_word));
+            rejected_runs++;
+        end
+        if (cal_error != !expect_accepted)
+            fail($sformatf("%s: cal_error %0d for a run that measured %0d and %0d", name, cal_error,
+                           dut.offset_count, dut.gain_count));
     endfunction
 
     function automatic void check_words();
         real expected_offset;
         real expected_gain;
         real error;
+        longint offset;
         longint gain;
         case (expect_words)
             WORDS_MODEL: begin
                 expected_gain = 8192.0 * loop_gain(model.int1_test_gain);
                 expected_offset = expected_gain * model.int1_test_offset / model.reference;
                 if (reversed) expected_gain = -expected_gain;
-                error = magnitude(real'(offset_word) - expected_offset);
-                if (magnitude(real'(gain_word) - expected_gain) > error)
-                    error = magnitude(real'(gain_word) - expected_gain);
+                error = magnitude(real'(dut.offset_count) - expected_offset);
+                if (magnitude(real'(dut.gain_count) - expected_gain) > error)
+                    error = magnitude(real'(dut.gain_count) - expected_gain);
                 if (error > word_error) word_error = error;
                 if (error > WORD_TOLERANCE)
-                    fail($sformatf("entry %0d: words %0d and %0d against %.2f and %.2f", injected, offset_word,
-                                   gain_word, expected_offset, expected_gain));
-                if (cal_error != !accepted(longint'(gain_word)))
-                    fail($sformatf("cal_error %0d with gain_word %0d", cal_error, gain_word));
-                if (cal_error != reversed)
-                    fail($sformatf("cal_error %0d on the model, reversed %0d", cal_error, reversed));
+                    fail($sformatf("entry %0d: counts %0d and %0d against %.2f and %.2f", injected,
+                                   dut.offset_count, dut.gain_count, expected_offset, expected_gain));
+                check_held(accepted(expected_offset, expected_gain), $sformatf("entry %0d", injected));
                 model_runs++;
             end
             default: begin
+                offset = longint'(target_zero) - 8192;
                 gain = longint'(target_plus) - longint'(target_minus);
-                if (int'(offset_word) != target_zero - 8192 || longint'(gain_word) != gain)
-                    fail($sformatf("words %0d and %0d against %0d and %0d", offset_word, gain_word,
-                                   target_zero - 8192, gain));
-                if (cal_error != !accepted(gain)) fail($sformatf("cal_error %0d with gain %0d", cal_error, gain));
+                if (longint'(dut.offset_count) != offset || longint'(dut.gain_count) != gain)
+                    fail($sformatf("counts %0d and %0d against %0d and %0d", dut.offset_count, dut.gain_count,
+                                   offset, gain));
+                check_held(accepted(real'(offset), real'(gain)), $sformatf("targets %0d and %0d", offset, gain));
                 exact_runs++;
             end
         endcase
@@ -279,9 +319,8 @@ module kaoda_digital_tb;
     //
     // The bench corrects a decimator value itself from the words (the targets in
     // an exact run), with the reciprocal floor(2**27/gain_word) or unity.
-    typedef enum logic [2:0] {OUTPUT_NONE, OUTPUT_MODEL, OUTPUT_RUNS, OUTPUT_CONSTANT} outputs_t;
+    typedef enum logic [1:0] {OUTPUT_NONE, OUTPUT_MODEL, OUTPUT_RUNS} outputs_t;
     outputs_t expect_output = OUTPUT_NONE;
-    longint constant_value;
     real output_error = 0.0;
     real first_output_error = 0.0;
     int outputs_checked = 0;
@@ -289,7 +328,7 @@ module kaoda_digital_tb;
 
     function automatic longint correct(longint decimated, longint offset, longint gain);
         longint scaled;
-        scaled = ((decimated - 256 * offset) * reciprocal_of(gain, accepted(gain))) >>> 14;
+        scaled = ((decimated - 256 * offset) * reciprocal_of(gain)) >>> 14;
         if (scaled > HIGHEST_OUT) return HIGHEST_OUT;
         if (scaled < LOWEST_OUT) return LOWEST_OUT;
         return scaled;
@@ -319,7 +358,7 @@ module kaoda_digital_tb;
             OUTPUT_MODEL: begin
                 expected = FULL_SCALE * loop_gain(model.int1_input_gain) * (x + model.int1_offset) / model.reference;
                 expected = (expected - 256.0 * offset_word)
-                           * real'(reciprocal_of(longint'(gain_word), accepted(longint'(gain_word)))) / 16384.0;
+                           * real'(reciprocal_of(longint'(gain_word))) / 16384.0;
                 if (expected > HIGHEST_OUT) expected = HIGHEST_OUT;
                 if (expected < LOWEST_OUT) expected = LOWEST_OUT;
                 error = magnitude(real'(value) - expected);
@@ -347,9 +386,6 @@ module kaoda_digital_tb;
                     fail($sformatf("output %0d outside %0d to %0d", value, low, high));
                 end
             end
-            OUTPUT_CONSTANT:
-                if (value != correct_held(constant_value))
-                    fail($sformatf("output %0d against %0d", value, correct_held(constant_value)));
             default: ;
         endcase
     endfunction
@@ -423,6 +459,7 @@ module kaoda_digital_tb;
                 fail("the words or cal_error changed outside the load at the end of a run");
             if (test && cal_done && !pass_through) fail("cal_done high while test is high");
             if (dout_valid && !cal_done) fail("dout_valid high without cal_done");
+            if (dout_valid && cal_error) fail($sformatf("dout_valid high after a rejected run, dout %0d", dout));
             if (dout_valid) begin
                 if (waiting_first) begin
                     if (cycle < release_cycle + OLDEST_SAMPLE + 1)
@@ -488,6 +525,13 @@ module kaoda_digital_tb;
                 return;
             end
         end
+    endtask
+
+    // after a rejected run, as long as three outputs would take
+    task automatic expect_no_output();
+        int start = valid_outputs;
+        next_cycle(520 + 3 * PHASES);
+        if (valid_outputs != start) fail($sformatf("%0d valid outputs after a rejected run", valid_outputs - start));
     endtask
 
     task automatic expect_test_rise(int at_cycle, int rises_before);
@@ -557,6 +601,7 @@ module kaoda_digital_tb;
 
     // A scripted run, whose words are exactly the given counts of ones
     task automatic scripted_run(int zero, int plus, int minus, int pairs, int zeros);
+        bit will_accept = accepted(real'(zero - 8192), real'(plus - minus));
         target_zero = zero;
         target_plus = plus;
         target_minus = minus;
@@ -565,18 +610,18 @@ module kaoda_digital_tb;
         runs_mode = 1'b0;
         density = zero;
         source = FROM_SCRIPT;
-        rerun_scripted();
+        rerun_scripted(will_accept);
         run_ones = 512;
         run_zeros = zeros;
         run_left = 0;
         run_length[0] = 0;
         run_length[1] = 0;
         runs_mode = 1'b1;
-        expect_output = OUTPUT_RUNS;
+        expect_output = will_accept ? OUTPUT_RUNS : OUTPUT_NONE;
         next_cycle(pairs * (512 + zeros));
     endtask
 
-    task automatic rerun_scripted();
+    task automatic rerun_scripted(bit will_accept);
         int rises = test_rises;
         int start;
         pulse_start(2);
@@ -587,7 +632,8 @@ module kaoda_digital_tb;
         to_edge(test_rise + 2 * LEVEL_CYCLES + 32);
         density = target_minus;
         wait_done(RUN_CYCLES + 100);
-        wait_outputs(1);
+        if (will_accept) wait_outputs(1);
+        else expect_no_output();
     endtask
 
     // Reciprocal divider on its own, over every accepted gain word
@@ -710,7 +756,8 @@ module kaoda_digital_tb;
         if (test_rises != rises) fail("a pulse between two edges started a run");
 
         // scripted words: unity, the ends of the accepted gain range, both
-        // ends of the offset, and a reversed sign
+        // ends of the offset, a reversed sign and the edges of the offset
+        // window, the last one held into the stuck cases
         scripted_run(8192, 12288, 4096, PHASES, 513);
         scripted_run(8292, 10240, 6144, 8, 529);
         scripted_run(8115, 10240, 6145, 8, 529);
@@ -721,6 +768,10 @@ module kaoda_digital_tb;
         scripted_run(0, 10240, 6144, 8, 529);
         scripted_run(16384, 10240, 6144, 8, 529);
         scripted_run(8192, 4096, 12288, 8, 529);
+        scripted_run(9216, 10240, 6144, 8, 529);
+        scripted_run(9217, 12288, 4096, 8, 529);
+        scripted_run(7167, 12288, 4096, 8, 529);
+        scripted_run(7168, 10240, 6144, 8, 529);
         expect_output = OUTPUT_NONE;
 
         // y stuck at 0 and at 1
@@ -730,20 +781,14 @@ module kaoda_digital_tb;
         target_minus = 0;
         source = STUCK_LOW;
         rerun();
-        constant_value = -FULL_SCALE;
-        expect_output = OUTPUT_CONSTANT;
-        wait_outputs(3);
-        expect_output = OUTPUT_NONE;
+        expect_no_output();
         if (!cal_error) fail("no cal_error with y stuck at 0");
         target_zero = 16384;
         target_plus = 16384;
         target_minus = 16384;
         source = STUCK_HIGH;
         rerun();
-        constant_value = FULL_SCALE;
-        expect_output = OUTPUT_CONSTANT;
-        wait_outputs(3);
-        expect_output = OUTPUT_NONE;
+        expect_no_output();
         if (!cal_error) fail("no cal_error with y stuck at 1");
 
         // reversed tdata at the model
@@ -752,9 +797,23 @@ module kaoda_digital_tb;
         source = FROM_MODEL;
         reversed = 1'b1;
         rerun();
-        convert(3);
+        expect_no_output();
         if (!cal_error) fail("no cal_error with a reversed tdata");
         reversed = 1'b0;
+
+        // offsets beyond the window and just inside it
+        inject_window(0);
+        rerun();
+        expect_no_output();
+        if (!cal_error) fail("no cal_error with a 90 mV offset");
+        inject_window(1);
+        rerun();
+        expect_no_output();
+        if (!cal_error) fail("no cal_error with a -90 mV offset");
+        inject_window(2);
+        rerun();
+        convert(3);
+        if (cal_error) fail("cal_error with a 70 mV offset");
 
         // test_ext and tdata_ext pass through after calibration
         inject(0);
@@ -797,6 +856,7 @@ module kaoda_digital_tb;
         $display("runs = %0d", done_rises);
         $display("model_runs = %0d", model_runs);
         $display("exact_runs = %0d", exact_runs);
+        $display("rejected_runs = %0d", rejected_runs);
         $display("release_phases = %0d", phases);
         $display("outputs_checked = %0d", outputs_checked);
         $display("exact_outputs = %0d", exact_outputs);

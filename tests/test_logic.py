@@ -7,6 +7,9 @@ from kaoda import logic
 SWAPPED_COUNTS = logic.ROOT / "tests" / "faults" / "swapped_counts.patch"
 FLUSH_CYCLES = 392
 PHASES = 128
+# seven scripted runs, y stuck at 0 and at 1, a reversed tdata and offsets of
+# +-90 mV on the model
+REJECTED_RUNS = 12
 
 
 @pytest.fixture(scope="session")
@@ -29,6 +32,10 @@ def test_logic_bench_finds_no_failure(bench):
 def test_words_fall_within_three_counts_of_the_injected_values(bench):
     assert bench["word_error_counts"] <= 3
     assert bench["model_runs"] >= PHASES
+
+
+def test_every_failing_case_is_rejected(bench):
+    assert bench["rejected_runs"] == REJECTED_RUNS
 
 
 def test_release_meets_every_decimation_phase(bench):
