@@ -89,14 +89,16 @@ module kaoda_digital_reset_tb;
         end
 
     // A first-order loop stands in for the modulator. It follows tdata in the
-    // test mode and converts a quarter of full scale otherwise.
-    typedef enum logic [1:0] {LOOP, STUCK_LOW, STUCK_HIGH} source_t;
+    // test mode and converts a quarter of full scale otherwise. OFFSET adds a
+    // quarter of full scale in the test mode too, 2048 counts against the
+    // window of 1024.
+    typedef enum logic [1:0] {LOOP, OFFSET, STUCK_LOW, STUCK_HIGH} source_t;
     source_t source = LOOP;
     int loop_sum = 0;
 
     always @(posedge clk) begin
         int level;
-        level = test ? (tdata ? 4 : -4) : 1;
+        level = test ? (tdata ? 4 : -4) + int'(source == OFFSET) : 1;
         case (source)
             STUCK_LOW: y <= 1'b0;
             STUCK_HIGH: y <= 1'b1;
@@ -126,12 +128,19 @@ module kaoda_digital_reset_tb;
         while (cal_done !== 1'b1 && cycle < start + RUN_CYCLES + 100) next_cycle(1);
         if (!cal_done) fail({name, ": no cal_done"});
         else if (cal_error !== expect_error) fail($sformatf("%s: cal_error %b", name, cal_error));
+        if (expect_error && (offset_word !== 15'sd0 || gain_word !== 16'sd8192))
+            fail($sformatf("%s: words %0d and %0d, not the reset words", name, offset_word, gain_word));
         outputs_before = valid_outputs;
         next_cycle(700);
-        if (valid_outputs < outputs_before + 2) fail({name, ": fewer than two valid outputs"});
+        if (expect_error && valid_outputs != outputs_before)
+            fail($sformatf("%s: %0d valid outputs after cal_error", name, valid_outputs - outputs_before));
+        if (!expect_error && valid_outputs < outputs_before + 2) fail({name, ": fewer than two valid outputs"});
     endtask
 
     initial begin
+        int outputs_at_reset;
+        int reset_release;
+
         // rst_n unknown from time 0, as at power-up, and asserted with the
         // clock stopped
         #1 rst_n = 1'b0;
@@ -152,12 +161,17 @@ module kaoda_digital_reset_tb;
         if (!cal_done || cal_error !== 1'b0) fail("the first run did not end without cal_error");
         next_cycle(700);
 
-        // y stuck at 0 and at 1, then a good run again
+        // y stuck at 0 and at 1, an offset beyond the window, then a good run
+        // again and a failed one that only the reset below clears
         run(STUCK_LOW, 1'b1, "y stuck at 0");
         run(STUCK_HIGH, 1'b1, "y stuck at 1");
+        run(OFFSET, 1'b1, "the offset of 2048 counts");
         run(LOOP, 1'b0, "the loop");
+        run(STUCK_LOW, 1'b1, "y stuck at 0 again");
 
         // reset asserted between edges with the clock stopped
+        source = LOOP;
+        outputs_at_reset = valid_outputs;
         clock_on = 1'b0;
         checking = 1'b0;
         #(PERIOD / 4.0) rst_n = 1'b0;
@@ -170,7 +184,16 @@ module kaoda_digital_reset_tb;
         checking = 1'b1;
         next_cycle(5);
         rst_n = 1'b1;
+        reset_release = cycle;
         next_cycle(2000);
+        if (cal_error !== 1'b0 || valid_outputs != outputs_at_reset)
+            fail("cal_error or a valid output before the run after reset");
+
+        // ready stayed high, so the logic calibrates again on its own
+        while (cal_done !== 1'b1 && cycle < reset_release + 258 + RUN_CYCLES + 100) next_cycle(1);
+        if (cal_done !== 1'b1 || cal_error !== 1'b0) fail("the run after reset did not end without cal_error");
+        next_cycle(700);
+        if (valid_outputs < outputs_at_reset + 2) fail("fewer than two valid outputs after the run after reset");
 
         $display("checks = %0d", checks);
         $display("valid_outputs = %0d", valid_outputs);
