@@ -82,6 +82,13 @@ module kaoda_trim_tb;
         $display("offset_word = %0d", offset_word);
         $display("gain_word = %0d", gain_word);
 
+        // A rejected run gives no valid output, so stop here rather than wait
+        // for one forever.
+        if (cal_error) begin
+            $display("failed: the calibration ended with cal_error");
+            $fatal(1);
+        end
+
         // corrected output at each level
         for (int level = 0; level < LEVELS; level++) begin
             @(negedge clk);
