@@ -89,7 +89,7 @@ loads.
 
 setup_slack_ns and hold_slack_ns are the worst of the two corners, over
 every path group, so they include the recovery and removal checks of the
-asynchronous resets (the worst removal slack is 0.28 ns at the fast corner). route_violations is the detailed router's last count,
+asynchronous resets (the worst removal slack is 0.23 ns at the fast corner). route_violations is the detailed router's last count,
 which must agree with the violations listed in its report. antenna_violations
 is the count of the flow's last antenna check. limit_violations counts the
 slew, capacitance and fanout violations at both corners.
@@ -98,33 +98,45 @@ Results
 -------
 
 The figures come from the routed layout with its extracted parasitics, from
-one run of ``make flow`` (``python3 -m kaoda.flow --out build/flow``) on two
-threads.
+one run of ``python3 -m kaoda.flow --out build/flow`` on two threads, on the
+RTL that rejects a run beyond the offset window (doc/notes/logic.rst,
+Rejected runs).
 
 =======================  ==============  ==========================================
 figure                   value           note
 =======================  ==============  ==========================================
-setup_slack_ns           390.76          fast corner, from the input delay of y
-hold_slack_ns            0.104           fast corner, start_sync[0] to start_sync[1]
+setup_slack_ns           390.80          fast corner, from the input delay of y
+hold_slack_ns            0.109           fast corner, start_sync[0] to start_sync[1]
 route_violations         0
 antenna_violations       0
 limit_violations         0               slew, capacitance and fanout
-setup slack, slow        390.87
-hold slack, slow         0.255
-cells                    6086            without fill, of them 379 flip-flops
-cell area                79,387 um²      31% of the core
-die                      539 um square   core 503 um square
-CPU time                 709 s           404 s of wall time on two threads
+setup slack, slow        390.95
+hold slack, slow         0.273
+cells                    6834            without fill, of them 379 flip-flops
+cell area                86,514 um²      31% of the core
+die                      567 um square   core 530 um square
+CPU time                 795 s           450 s of wall time on two threads
 =======================  ==============  ==========================================
 
-Two runs of the flow bench (``signoff sim signoff/kaoda.toml flow``) gave
-the same figures in 615 and 632 s of CPU time and 349 and 361 s of wall time,
-on the same machine, which other jobs shared.
+Before the offset window the same command gave 6086 cells and 79,387 um² in
+a die of 539 um, with setup slacks of 390.76 and 390.87 ns and hold slacks of
+0.104 and 0.255 ns (fast, slow). Two runs of the flow bench (``signoff sim
+signoff/kaoda.toml flow``) on that RTL gave the same figures in 615 and 632 s
+of CPU time and 349 and 361 s of wall time, on the same machine, which other
+jobs shared.
+
+The window compare and the gating of the words and of dout_valid come to a few
+dozen gates, yet the area grew by 9%. Most of that is the flow's ABC mapping
+of the correction multiplier, which moves by several percent with any small
+change. We ran the flow's synthesis alone (its ``synth`` target, in a scratch
+run folder) on three versions. The RTL before the window maps to 76,329 um²,
+this RTL to 84,855 um², and this RTL without the one gate that holds
+dout_valid low after cal_error to 80,169 um².
 
 The worst setup path runs from y into its flip-flop, and so only the input
 delay of y sets it. The longest path between flip-flops, into dout through
-the correction, takes 12.6 ns at the slow corner, which leaves 964 ns of its
-period. The flow's synthesis keeps 379 of the 380 flip-flops that ``make
+the correction, took 12.6 ns at the slow corner in the run before the offset
+window, which leaves 964 ns of its period. We did not measure it again. The flow's synthesis keeps 379 of the 380 flip-flops that ``make
 logic_synth`` counts. It drops accumulator[0], which stays at zero because the
 pattern generator only adds even numbers.
 
