@@ -436,12 +436,7 @@ def model_recovery(folder, run):
             "model_int2_peak_v": float(np.max(np.abs(result.trace["int2"])))}
 
 
-def configure(kind):
-    tolerance = TOLERANCES.get(os.environ.get("KAODA_TOLERANCE", "normal"))
-    if tolerance is None:
-        raise BenchError(f"unknown KAODA_TOLERANCE {os.environ['KAODA_TOLERANCE']!r}")
-    supply = float(environment("SIGNOFF_VDD"))
-    supply_digital = float(os.environ.get("SIGNOFF_VDDD", supply))
+def configure_run(kind, supply, supply_digital, tolerance=TOLERANCES["normal"]):
     if kind == "mean400":
         stimulus, cycles = environment("SIGNOFF_STIMULUS"), SETTLE_CYCLES + 400 + 1
     elif kind == "sine":
@@ -455,6 +450,14 @@ def configure(kind):
     else:
         raise BenchError(f"unknown bench {kind!r}")
     return Run(kind, stimulus, cycles, supply, supply_digital, tolerance)
+
+
+def configure(kind):
+    tolerance = TOLERANCES.get(os.environ.get("KAODA_TOLERANCE", "normal"))
+    if tolerance is None:
+        raise BenchError(f"unknown KAODA_TOLERANCE {os.environ['KAODA_TOLERANCE']!r}")
+    supply = float(environment("SIGNOFF_VDD"))
+    return configure_run(kind, supply, float(os.environ.get("SIGNOFF_VDDD", supply)), tolerance)
 
 
 def run_bench(kind):

@@ -222,7 +222,7 @@ module kaoda_digital_tb;
         model.int1_input_gain = input_gain * e.gain * (1.0 + e.normal_gain);
         model.int1_test_offset = e.offset;
         model.int1_offset = e.offset + e.normal_offset;
-        finite_gain(e.ota_gain_db, 0.5e-12, 0.25e-12, 0.5e-12, leakage, input_gain, dac_gain);
+        finite_gain(e.ota_gain_db, 0.5e-12, 0.25e-12, 1.0e-12, leakage, input_gain, dac_gain);
         model.int2_leakage = leakage;
         model.int2_input_gain = input_gain;
         model.int2_dac_gain = dac_gain;

@@ -306,3 +306,26 @@ def test_last_attempt_takes_the_configuration_tolerances(monkeypatch, tmp_path, 
     bench.simulate_segments(tmp_path, segment_run)
     options = [re.search(r"^\.option noinit(.*)$", deck, re.M)[1].strip() for deck in fake.decks[:4]]
     assert options[:3] == [bench.TOLERANCES["normal"].options] * 3 and options[3] == ""
+
+
+def overload_input(run, start_ns, stop_ns, time_ns):
+    lines = {line.split()[0]: line for line in bench.stimulus_lines(run, start_ns, stop_ns)}
+    return (level_at(pwl_points(lines["vinp"]), time_ns - start_ns)
+            - level_at(pwl_points(lines["vinn"]), time_ns - start_ns))
+
+
+def test_overload_holds_each_level_through_p1_in_every_segment():
+    run = bench.configure_run("overload", 1.08, 1.08)
+    first_high = bench.SETTLE_CYCLES
+    first_low = bench.SETTLE_CYCLES + bench.OVERLOAD_CYCLES
+    for start_ns, stop_ns in run.segments():
+        for cycle in range(int(start_ns // PERIOD_NS) + 1, int(stop_ns // PERIOD_NS)):
+            expected = bench.OVERLOAD_V if first_high <= cycle < first_low else bench.STIMULI["plus"]
+            for offset in (5.0, 240.0, 476.0):
+                assert overload_input(run, start_ns, stop_ns, cycle * PERIOD_NS + offset) == pytest.approx(expected)
+
+
+def test_overload_runs_on_for_the_recovery():
+    run = bench.configure_run("overload", 1.2, 1.2)
+    assert run.cycles == bench.SETTLE_CYCLES + bench.OVERLOAD_CYCLES + bench.RECOVERY_CYCLES + 1
+    assert bench.RECOVERY_CYCLES >= 2 * bench.RECOVERY_WINDOW + 64
