@@ -117,10 +117,11 @@ Plots
 -----
 
 ``doc/plots/waveform_tt.png`` shows the first 30 cycles of kaoda_mod at tt
-converting +0.15 V (waveform bench, schematic): the supply ramp, ready and
-vcmi, then u1 and u2 stepping by the loop's coefficients and the bitstream
-y. ``doc/plots/int1_loop_tt.png`` shows int1's differential and common-mode
-loop gains in p2 at tt (int1_loop bench, schematic). Both files are generated
+converting +0.15 V (waveform bench, with int1's extraction and the other
+blocks as schematics): the supply ramp, ready and vcmi, then u1 and u2
+stepping by the loop's coefficients and the bitstream y.
+``doc/plots/int1_loop_tt.png`` shows int1's differential and common-mode loop
+gains in p2 at tt (int1_loop bench on int1's extraction). Both files are generated
 by ``doc/plots.py`` (``make plots``) and committed with it.
 
 Verification

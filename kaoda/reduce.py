@@ -11,6 +11,13 @@ summed on the net that each of them touches, as the kit's model wants them
 when as and ad are given ("no adjustment for ng is done"). Every other line,
 the wiring capacitances among them, is kept as it is.
 
+The merge is not exact with the kit's PSP model, whose ng-dependent part
+gives two 5 um fingers and one ng=2 device about 1 fF of drain capacitance
+apart even with zero junction areas. On int1 at tt the merged netlist gives
+int1_loop a phase margin of 91.67 deg against 90.59 deg on Magic's own, and a
+hold-phase unity-gain frequency 4.8% higher (doc/notes/layout.rst), so the
+locked int1 row of signoff/kaoda_int1.toml stays on Magic's netlist.
+
     python3 -m kaoda.reduce EXTRACTED > REDUCED
 """
 

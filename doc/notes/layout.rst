@@ -170,8 +170,15 @@ int1_gain_gap (%)           0.026..0.028 / *        0.023..0.026 / *        0.02
 
 The phase margins with the merged netlist lie within 1.1 deg of those on
 Magic's netlist finger by finger (90.6, 74.5 and 83.2 deg in
-signoff/kaoda_int1.toml, same run), which is what merging exactly parallel
-fingers should give. The DC gain does not see capacitance. The gaps between
+signoff/kaoda_int1.toml, same run). The merge is not exact, although the
+fingers are exactly in parallel: the kit's PSP model has a part that depends
+on ng, and two 5 um fingers and one ng=2 device differ by about 1 fF of drain
+capacitance even with zero junction areas. ``signoff sim signoff/kaoda.toml
+int1_loop --corner tt`` and the same bench of signoff/kaoda_int1.toml, run
+one after the other at commit e96c520, give a phase margin of 91.67 deg on the
+merged netlist against 90.59 deg on Magic's, and a hold-phase unity-gain
+frequency of 45.68 MHz against 43.57 MHz (4.8% high). The locked int1 row
+therefore stays on Magic's netlist. The DC gain does not see capacitance. The gaps between
 the test mode and normal mode moved: the drawn test switches and their
 control lines couple to the sampling nodes otherwise than the input switches
 do, so the test mode now reads about 0.13 mV more negative and its input
