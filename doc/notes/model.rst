@@ -15,7 +15,7 @@ Equations
 ---------
 
 Every voltage in the model is differential, in volts. int1 holds 0.3·u1 and
-int2 holds 0.6·u2, where u1 and u2 are the states of the half-gain loop in
+int2 holds 0.3·u2, where u1 and u2 are the states of the half-gain loop in
 doc/design.rst. On each rising clock edge, with y the decision from the
 previous edge (+1 or -1) and r the reference of this cycle,
 
@@ -35,12 +35,13 @@ previous edge (+1 or -1) and r the reference of this cycle,
               - int2_dac_gain (y r + n_cr2)
               + (int2_input_gain + int2_dac_gain) (n_sum2 + n_ota2 + f2)
 
-   int1, int2 = int1', int2' clipped to ±int1_clip and ±int2_clip
+   int1, int2 = int1', int2' settled on each one's compression and
+                clipped to ±int1_clip and ±int2_clip (below)
    y'       = 1 when int2 + comp_offset >= 0
 
 int2 takes int1 from before the step, because int2 samples int1 in p1 while
-int1 holds. With the ideal values (input and DAC gains of 1/4 for int1, 1 and
-1/2 for int2, r = 0.6 V) these are exactly u1[n+1] = u1[n] + (x - y)/2 and
+int1 holds. With the ideal values (input and DAC gains of 1/4 for int1, 1/2 and
+1/4 for int2, r = 0.6 V) these are exactly u1[n+1] = u1[n] + (x - y)/2 and
 u2[n+1] = u2[n] + (u1 - y)/2. For example, +0.15 V at the input with y = 1
 moves int1 by (0.15 - 0.6)/4 = -0.1125 V in the first cycle, as on the
 transistors.
@@ -53,9 +54,39 @@ coefficients against the DAC's, so int1_input_gain is int1_dac_gain times
 (1 + gain_normal_error_pct/100), and int1_test_gain likewise. ``kaoda.model.finite_gain`` turns an OTA's DC
 gain and the capacitors into the leakage and coefficients by the charge
 balance of Section 3.1.1 of the same paper. At 55 dB int1 leaks 8.9e-4 of its
-output a cycle and int2 2.7e-3. The common scaling of the input and DAC
+output a cycle and int2 1.3e-3. The common scaling of the input and DAC
 coefficients cancels in the loop, so the gain error comes from the leakage
 alone and is close to 1/A.
+
+Compression
+~~~~~~~~~~~
+
+The coefficients above hold each OTA's gain A0 at zero output. Away from
+zero the gain falls, and an integrator at its -6 dBFS or test-mode peak
+leaks more than A0 says. The OTA's input error at output level v is
+v/A0 + h(v), and the DC sweep of the gain deck (below) gives h at 33 levels
+from -clip to +clip (int1_compression_0 to _32, and int2's). The charge
+balance of one step then reads
+
+.. code-block:: text
+
+   v' + total_share h(v') = linear(v) + feedback_share h(v)
+
+with feedback_share = Cf/D, total_share = (Cf + Cs + Cr)/D and
+D = Cf + (Cf + Cs + Cr)/A0, and linear(v) the step of the equations above.
+So h acts as a leakage that grows with the level. The left side is piecewise
+linear on the table and rises, so v' is read off it exactly, and beyond
+±clip, where the OTA has stopped, v' is clipped. With a table of zeros the
+model is the linear one bit for bit. A table whose h is a straight line,
+v (1/A1 - 1/A0), gives exactly the integrator of gain A1, which
+tests/test_model.py checks.
+
+The clip matters once the input overloads. The design review worked 1.5
+times full scale through the loop: u1 leaves the test-mode range within five
+cycles, and with the last point of a shorter sweep held the model needed
+378 cycles to come back, with a quadratic fit 22 to 25. So the sweep runs out
+to where the OTA stops, and the overload bench compares the model's recovery
+with the transistors' (doc/notes/modulator.rst).
 
 Noise
 -----
@@ -123,20 +154,28 @@ int1_clip            1e9         V       output limit, ±
 int1_cs, int1_cr     2e-12       F       a side, for kT/C only
 int1_ota_noise       0           V²      OTA thermal noise at its input, per sample
 int1_flicker         0           V²      OTA flicker density at 1 Hz (V²/Hz times Hz)
+int1_feedback_share  1                   Cf1/D, the weight of h at the old level
+int1_total_share     1.5                 (Cf1 + Cs1 + Cr1)/D, the weight of h at the new level
+int1_compression_K   0           V       h at level -clip + K·clip/16, K = 0 to 32
 int2_leakage         0                   fraction of int2 lost each cycle
-int2_input_gain      1                   Cs2/Cf2
-int2_dac_gain        0.5                 Cr2/Cf2
+int2_input_gain      0.5                 Cs2/Cf2
+int2_dac_gain        0.25                Cr2/Cf2
 int2_offset          0           V       offset at int2's input
 int2_clip            1e9         V       output limit, ±
 int2_cs, int2_cr     0.5e-12,    F       a side, for kT/C only
                      0.25e-12
 int2_ota_noise       0           V²      as for int1
 int2_flicker         0           V²      as for int1
+int2_feedback_share  1                   as for int1
+int2_total_share     1.75                as for int1
+int2_compression_K   0           V       as for int1
 ===================  ==========  ======  ================================================
 
 The default clip of 1e9 V means no clip. The leakages must be under 1, the
 capacitors, clips and reference above 0, ktc_noise 0 or 1, and every other
-value except the offsets and the temperature 0 or more.
+value except the offsets, the compression tables and the temperature 0 or
+more. A compression table must keep v + total_share·h(v) rising from point
+to point, or the model stops with an error.
 
 Ports and testbench
 -------------------
@@ -292,16 +331,22 @@ Gain and clip
 ~~~~~~~~~~~~~
 
 The gain deck is the int1_gain circuit, so int1 holds with int2 sampling it
-and int2 holds too. Each servo's target is swept in turn from -0.8 V to
-+0.8 V differential in 20 mV steps while the other stays at zero, and the
+and int2 holds too. Each servo's target is swept in turn from -1.4 V to
++1.4 V differential in 20 mV steps while the other stays at zero, and the
 incremental gain is the central difference of output over summing-node
-voltage, as in int1_gain. The DC gain is the value at zero output. We take the
-clip as the smaller output magnitude, of the two signs, at which the
-incremental gain has fallen 20 dB below the DC gain, interpolated between
-points. Where it never falls that far inside the sweep, the clip is the last
-point with a gain, 0.78 V, which is then a lower bound. That is the case at
-all three corners, except for int1 at ss_1v08_m40 (0.758 V). At -6 dBFS int1 peaks near 0.41 V and int2 near 0.6 V, so
-a clip at 0.78 V never acts on the SNDR tone.
+voltage, as in int1_gain. The DC gain is the value at zero output. Past the
+level where the OTA stops, the servo drives the summing nodes far off (about
+1 V) and the output stands still, so only the points around zero over which
+the output still rises are used, and an output that stops rising while the
+gain is still above 20 dB fails the bench as a garbled sweep. The clip is
+the smaller output magnitude, of the two signs, at which the incremental
+gain has fallen to unity, interpolated between points. At ff_1v08_125, for
+example, int1's gain is 56.9 dB at zero, 50.0 dB at 0.4 V and 34.7 dB at
+0.6 V, and the OTA stops at 0.97 V (``signoff sim signoff/kaoda_crossings.toml
+sndr --corner ff_1v08_125``, int1 extracted, no mismatch drawn). The bench
+prints each integrator's gain at 0.3, 0.4 and 0.6 V differential
+(int1_gain_400mv_db and so on), that is at int2's -6 dBFS peak, int1's -6 dBFS
+peak and int1's test-mode peak.
 
 The deck checks that the servos hold both outputs within 10 mV of vcm and of
 zero. cmc against vbn is printed (int1_cmc_mv, int2_cmc_mv) and not checked,
@@ -329,7 +374,7 @@ estimate from .noise. We run .noise in the gain deck with p1 held, where each
 summing node carries only Cf and the OTA's own input. The differential output
 density is then the OTA's input-referred density times (1 + Cp/Cf)², with Cp
 the OTA's input capacitance, and we take it as the input-referred density.
-That overstates int1 by a few percent and int2 more (Cf2 is 0.5 pF), but
+That overstates int1 by a few percent and int2 more (Cf2 is 1 pF), but
 int2's noise is shaped by int1's gain and barely reaches the band.
 
 The noise run covers 10 Hz to 1 MHz. The density from 300 Hz up to 1 MHz,
@@ -351,15 +396,16 @@ alike.
 The sndr bench
 ~~~~~~~~~~~~~~
 
-``python3 -m kaoda.params sndr`` is the sndr bench of signoff/kaoda.toml. At
-each corner it calls ``extract``, writes ``model_parameters.txt`` into its
-folder, runs the model for 262144 cycles with a 0.3 V peak tone at bin 516
-(2015.6 Hz), every noise source on and seed 1, and measures it with
-``kaoda.sndr``. It checks that the model printed the values that it was
-given, prints every parameter and block figure as ``name = number``, then
-sndr_db. Seeds 2 to 5 are run too, and sndr_seeds_min_db and
-sndr_seeds_max_db give the spread of seeds 1 to 5. Any ngspice error, missing
-figure or model failure exits 1.
+``python3 -m kaoda.params sndr`` is the sndr bench of signoff/kaoda.toml and
+signoff/kaoda_crossings.toml. At each corner it calls ``extract``, writes a
+parameter file for each of seeds 1 to 5 into its folder, runs the model for
+262144 cycles with a 0.3 V peak tone at bin 516 (2015.6 Hz) and every noise
+source on, and measures each record with ``kaoda.sndr``. It checks that the
+model printed the values that it was given, prints every parameter and block
+figure as ``name = number``, each seed's SNDR (sndr_seed1_db to
+sndr_seed5_db) and sndr_seeds_max_db, then sndr_db, the lowest of the five.
+One record scatters by a few tenths of a dB, so no verdict rests on one seed.
+Any ngspice error, missing figure or model failure exits 1.
 
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
