@@ -16,8 +16,18 @@ xcp vdd vbp cap_cmim w=20u l=20u  ; about 0.6 pF
 
 * nmos pair, K = 8
 xmna vbn vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; weak inversion at 1 uA a unit
-xmnb vbp vbn ns vss sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; K = 8 against xmna
-xr1 ns vss vss rsil w=0.5u l=200u b=12  ; about 36 kOhm sets 2 uA
+xmnb nb vbn ns vss sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; K = 8 against xmna
+xr1 ns vss vss rsil w=0.5u l=172u b=12  ; about 31 kOhm sets 2 uA with xmnb cascoded
+* The cascode holds the drain of xmnb near 0.15 V at every supply, because the
+* kit's weak-inversion NMOS gains 10 to 30% of current per volt of drain and the
+* ready replica can only copy a drain voltage that does not follow vdd.
+xmnbc vbp vcg nb vss sg13_lv_nmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u  ; three times xmnb, saturated down to about 4 kT/q
+
+* cascode gate
+xmpg vcg vbp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 uA
+xmng vcg vcg vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.22 to 0.38 V, which leaves xmnbc 0.16 V or more at 1.08 V
+* vcg is fed from vbp, so it needs its own kick while the core is off.
+xmsg vcg sense vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as xmst
 
 * start-up
 * The sense node is pulled up by a strong-inversion PMOS copy of the core and
@@ -40,13 +50,13 @@ xcv3 vcmi vss cap_cmim w=58u l=58u
 xcv4 vcmi vss cap_cmim w=58u l=58u
 
 * ready detector
-* The replica is a copy of xmnb under a cascode with the same gate, so det
-* hardly moves its current. On 0.84 of xr1 it sinks 6 to 8% less than the
-* 2-unit copy at the final current, and det rises. Below 85 to 90% of the
-* final current the replica wins and det falls.
+* The replica is a copy of the core's right branch, cascode and all, with its
+* drain on det. On 1.12 of xr1 it sinks about 7% less than the 2-unit copy at
+* the final current, and det rises. Below 87 to 89% of the final current the
+* replica wins and det falls.
 xmnd ndc vbn nd vss sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; copy of xmnb
-xmndc det vbn ndc vss sg13_lv_nmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u  ; three times xmnd, so xmnd keeps most of its current
-xrd nd vss vss rsil w=0.5u l=168u b=12  ; 0.84 of xr1
+xmndc det vcg ndc vss sg13_lv_nmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u  ; copy of xmnbc
+xrd nd vss vss rsil w=0.5u l=192u b=12  ; 1.12 of xr1
 
 * det inverter
 * A Schmitt trigger here stalled the start-up transient (timestep too small)
@@ -68,4 +78,5 @@ cw_ready ready vss 10f
 cw_det det vss 5f
 cw_vbp vbp vss 10f
 cw_vbn vbn vss 10f
+cw_vcg vcg vss 10f
 .ends
