@@ -158,8 +158,10 @@ the three corners. Each finding has its fix and the run that covers it.
        ready low for good, so calibration would never start.
      - serious
      - A cascoded replica of the core's resistor branch on 0.84 of its
-       resistor, so det goes to a rail, and a margin probe that prints how
-       much current the copy can still lose (doc/notes/bias.rst).
+       resistor, and a margin probe that prints how much current the copy
+       can still lose (doc/notes/bias.rst). M4 below replaced it with a
+       cascoded core and a replica of the whole branch on 1.12 of xr1, where
+       det rests 0.17 to 0.27 V below vdd.
      - the project's row ready_mismatch (at least 3%, 20 mismatch samples at
        the three corners); the planted fault startup_off, caught by
        bias_startup
@@ -322,3 +324,151 @@ of the logic bench or the reset test, both benches of
      - rst_n is held until vdd, vddd and the reference are in range
        (doc/design.rst, Integration), as for R3.
      - bias_startup prints when ready rises in the 1 ms ramp
+
+Review of the first landing
+---------------------------
+
+The first landing met every locked row at the three corners with int1 drawn.
+A review of it read the netlists, benches, RTL and flow and ran single benches
+at the corners and the crossings. Its findings, and those of the second
+revision's plan review that this work covers (S3), are below. The figures of
+the runs named here are in doc/notes/model.rst, doc/notes/modulator.rst,
+doc/notes/bias.rst, doc/notes/integrators.rst and doc/notes/logic.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The int1 coefficient bench read u1 at 400 ns, inside p1, where int2
+       samples it and u1 sits about ±0.2 mV from its held value with the
+       sign of y. The step across each y change landed in the last step of
+       blocks 0 to 2, so the test-mode offset read -0.13 mV against normal
+       mode at tt where the held values give +0.035 mV, and the gain gap
+       0.027% where they give 0.002%.
+     - serious
+     - u1 is read 6 ns before p2 falls, where int1 holds what it has
+       integrated, and a block's mean keeps only the steps whose two reads
+       both see that block's stimuli (``kaoda/int1.py``).
+     - tests/test_int1.py (a record whose p1 level follows y must return
+       the known offsets and gains; the old read point gives a normal gain
+       error of -0.153% for -0.1%); the trim bench at the three corners with
+       20 samples and at the crossings with 4 (int1_offset_gap,
+       int1_gain_gap, offset_residual, gain_residual)
+   * - M2
+     - With y stuck at 0 or 1, gain_word was rejected but offset_word loaded
+       ±8192, so dec - 256·offset_word was exactly 0 and dout read a valid
+       0 V from a dead loop.
+     - serious
+     - A run is accepted only with gain_count from 4096 to 16383 and
+       offset_count within ±1024 (75 mV). A rejected run loads the reset
+       words, raises cal_error, and no output is valid until a later run
+       passes.
+     - logic bench: the stuck-at cases, offsets of ±1024 and ±1025 counts,
+       model offsets of ±90 mV (rejected) and +70 mV (accepted), and no
+       dout_valid while cal_error is high; the reset test with a failed run;
+       the swapped_counts fault still fails the bench
+   * - M3
+     - At ff_1v08_125 and ss_1v08_125 the sndr bench's verdict depended on
+       the seed (75.94 to 76.64 dB over seeds 1 to 5 at ff_1v08_125).
+     - serious
+     - The sndr bench prints the lowest of seeds 1 to 5 as sndr_db, which
+       the sndr and sndr_typical rows judge, and runs at the crossings in
+       signoff/kaoda_crossings.toml.
+     - the sndr rows of signoff/kaoda.toml and signoff/kaoda_crossings.toml
+   * - M4
+     - The ready detector's margin at ff_1v08_125 was 1.70 to 3.62% over 20
+       samples, under the project's 3%, with det resting at 0.67 to 0.75 V,
+       and at ff_1v32_m40 ready rose with ib1 at 79.8% in the 1 ms ramp.
+       The core current rose with supply through xmnb's drain, which the
+       replica could not follow.
+     - serious
+     - xmnb is cascoded, so its drain sits near 0.15 V at every supply, and
+       the replica copies the whole branch on 1.12 of xr1
+       (doc/notes/bias.rst).
+     - ready_mismatch at the three corners (signoff/kaoda.toml) and at
+       ss_1v08_125 and ff_1v08_125 (signoff/kaoda_crossings.toml), 20
+       samples and both ramps; bias_startup at every corner and crossing
+   * - M5
+     - The model took each OTA's gain at zero output and a hard clip where
+       it had fallen 20 dB, so the compression at the peaks was invisible
+       (int1 at ff_1v08_125: 56.9 dB at zero, 50.0 dB at 0.4 V and 34.7 dB
+       at 0.6 V differential).
+     - serious
+     - Each integrator's compression from the DC sweep, out to ±1.4 V
+       differential, enters the model as a leakage that grows with the
+       level, and the hard clip stands where the OTA's incremental gain has
+       fallen to unity (doc/notes/model.rst).
+     - tests/test_model.py (bit-for-bit against the Python loop, a linear
+       excess equal to a lower gain, the clip, a falling table refused) and
+       tests/test_params.py; the sndr and trim rows at the corners and the
+       crossings; the overload bench (S3)
+   * - M6
+     - antenna_violations and limit_violations were printed, but no row read
+       them.
+     - minor
+     - Rows with max = 0 of the project's own.
+     - antenna_violations and limit_violations of signoff/kaoda.toml
+   * - M7
+     - wrong_decisions was a constant 0, because a segment whose decisions
+       fail is run again and only an agreeing attempt is kept.
+     - minor
+     - discarded_wrong_decisions counts the decisions that failed in the
+       attempts that were run again.
+     - every whole-modulator bench; tests/test_bench.py
+   * - M8
+     - The merged netlist is not exactly Magic's: int1_loop at tt gives 91.67
+       against 90.59 deg and a hold-phase unity-gain frequency 4.8% high.
+     - minor
+     - The gap is stated where the merge is described (kaoda/reduce.py,
+       doc/notes/layout.rst) and in the README; the locked int1 row stays
+       on Magic's netlist.
+     - int1_loop of signoff/kaoda.toml and of signoff/kaoda_int1.toml at tt
+   * - M9
+     - ``make tt`` in a fresh clone stopped at the missing extracted int1.
+     - minor
+     - ``make tt``, ``make tolerance`` and ``make crossings`` build first.
+     - ``make tt`` in a fresh clone
+   * - M10
+     - bench.py, int1.py and params.py imported each other in a circle.
+     - minor
+     - The ngspice runner is ``kaoda/runner.py`` and the bench clock
+       ``kaoda/fixture.py``, and each bench module imports downward only.
+     - the Python tests
+   * - M11
+     - doc/notes/comp_clkgen.rst opened with the comparator's old pair,
+       doc/design.rst called the waveform plot a schematic run, and the
+       README said the sndr row held at every corner.
+     - minor
+     - Corrected.
+     - reading
+   * - X1
+     - The crossings were run once outside CI, so a change could break them
+       unseen.
+     - serious
+     - signoff/kaoda_crossings.toml holds rows of the project's own at the
+       five crossings with short benches only, and CI runs it.
+     - ``signoff run signoff/kaoda_crossings.toml`` in CI
+   * - X2
+     - int2 compressed at its -6 dBFS peak of ±0.30 V a side (42 dB at
+       ff_1v08_125).
+     - serious
+     - int2 keeps its state at half scale (Cf2 doubled), so u2 peaks near
+       ±0.15 V a side with the same bitstream.
+     - int2_loop at the corners and crossings; comp_offset; every
+       whole-modulator row
+   * - S3
+     - A leakage that depends on the level, with no clip, makes overload
+       recovery a property of the fit (378 cycles with the last sweep point
+       held, 22 to 25 with a quadratic).
+     - serious
+     - The sweep runs out to where each OTA stops and the model clips there;
+       the overload bench runs the same stimulus on transistors and in the
+       model.
+     - overload_recovery at the three corners (at most 64 cycles), with
+       model_recovery_cycles printed beside it
