@@ -1,7 +1,7 @@
 Whole-modulator notes
 =====================
 
-The whole-modulator benches (mean400, sine, supply and waveform) run
+The whole-modulator benches (mean400, sine, supply, overload and waveform) run
 ``kaoda_mod`` with every block on transistors, about 330 MOSFETs and 250 unit
 capacitors. They are command benches in ``kaoda/bench.py``, which writes the
 decks from the corner's header and the cells. ``benches/mod_fixture.inc``
@@ -9,7 +9,9 @@ holds the macro and the load on y, and the script adds the supply, reference
 and vcm (ramped from zero over 2 us, decoupled through 5 ohm and 10 nF), the
 two phases from the logic supply through 50 ohm with 2 ns edges and 10 ns
 gaps, the input through 1 kOhm and, for the test case, test and tdata as the
-logic drives them (tdata launched 2 ns after each rise of p2).
+logic drives them (tdata launched 2 ns after each rise of p2). A DC input
+that steps, as in the overload bench, moves 300 ns before the cycle whose p1
+samples it, while Cs1's bottom plates sit at vcm.
 
 How a run goes
 --------------
@@ -39,10 +41,43 @@ circuit would go against it at every step, so the retry does not hide a
 circuit fault; it only discards a segment whose time points put the latch on
 the wrong side. The counted bits are the checked decisions, so a bitstream
 never reaches a figure without its check. Every whole-modulator bench prints
-decisions_checked, stalls, rejected_segments, segments, cpu_s,
+decisions_checked, stalls, rejected_segments, discarded_wrong_decisions (the
+decisions that failed in the attempts that were run again), segments, cpu_s,
 cpu_s_per_cycle and points_per_cycle beside its row's figure. Each ngspice
 run takes one thread (``set num_threads=1``); ngspice evaluates the devices
 on two threads by default.
+
+Overload and recovery
+---------------------
+
+A rail or current telemetry input can go past full scale. The overload bench
+settles 16 cycles at +0.15 V, drives +0.9 V differential (1.5 times full
+scale) through 1 kOhm for 40 cycles, and returns to +0.15 V for 160 cycles.
+Its figure, recovery_cycles, counts the cycles from the return until the mean
+of y over the last 32 cycles is within one bit (2/32) of 0.25 and stays there
+to the end of the record, which must run on for at least another window.
+During the overload both integrators run into the end of their OTAs' range
+(u2 reaches 1.07 to 1.30 V differential), and the loop can come back only
+because they stop there: the ideal loop without a clip does not recover from
+1.5 times full scale at all and falls into a limit cycle. The model runs the
+same stimulus with its parameters from this corner's block runs, compression
+and clip included, and prints model_recovery_cycles.
+
+``signoff sim signoff/kaoda.toml overload --corner tt`` and ``--corner
+ss_1v08_m40,ff_1v32_125`` at commit e96c520 (int1 extracted, int2 still at
+full scale, the other blocks as schematics) gave:
+
+=============  ===============  ===================  ==========  ===================  ======
+corner         recovery_cycles  model_recovery       u2 peak     decisions checked    stalls
+=============  ===============  ===================  ==========  ===================  ======
+tt             46               46                   1.185 V     204                  0
+ss_1v08_m40    36               45                   1.069 V     205                  0
+ff_1v32_125    47               47                   1.296 V     208                  0
+=============  ===============  ===================  ==========  ===================  ======
+
+A window of 32 cycles is most of that figure. The project's row
+overload_recovery holds it to at most 64 cycles, two windows, at the three
+corners. CI's figures with int2 at half scale are in the README.
 
 Design failures
 ---------------
