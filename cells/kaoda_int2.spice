@@ -5,19 +5,26 @@
 xota sump sumn otap otan cmc vbn ibias vdd vss kaoda_ota
 
 * capacitors, p path into sumn
-* Cs2 2 units, Cr2 1 unit, Cf2 2 units a side; top plate on the OTA side
+* Cs2 2 units, Cr2 1 unit, Cf2 4 units a side; top plate on the OTA side
+* Cf2 is twice Cs2 so that int2 keeps u2 at half scale, as int1 does with u1.
+* The loop is unchanged (Cs2/Cf2 = 1/2, Cr2/Cf2 = 1/4 on u1 at half scale)
+* and u2 peaks near 0.15 V a side at -6 dBFS.
 xc1 topp csbp cap_cmim w=12.9u l=12.9u
 xc2 topp csbp cap_cmim w=12.9u l=12.9u
 xc3 topp crbp cap_cmim w=12.9u l=12.9u
 xc4 sumn outp cap_cmim w=12.9u l=12.9u
 xc5 sumn outp cap_cmim w=12.9u l=12.9u
+xc6 sumn outp cap_cmim w=12.9u l=12.9u
+xc7 sumn outp cap_cmim w=12.9u l=12.9u
 
 * capacitors, n path into sump
-xc6 topn csbn cap_cmim w=12.9u l=12.9u
-xc7 topn csbn cap_cmim w=12.9u l=12.9u
-xc8 topn crbn cap_cmim w=12.9u l=12.9u
-xc9 sump outn cap_cmim w=12.9u l=12.9u
-xc10 sump outn cap_cmim w=12.9u l=12.9u
+xc8 topn csbn cap_cmim w=12.9u l=12.9u
+xc9 topn csbn cap_cmim w=12.9u l=12.9u
+xc10 topn crbn cap_cmim w=12.9u l=12.9u
+xc11 sump outn cap_cmim w=12.9u l=12.9u
+xc12 sump outn cap_cmim w=12.9u l=12.9u
+xc13 sump outn cap_cmim w=12.9u l=12.9u
+xc14 sump outn cap_cmim w=12.9u l=12.9u
 
 * input switches on int1's output
 * TGs, a quarter of int1's for a quarter of the capacitance
@@ -53,13 +60,13 @@ xm23 topp p2t sumn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xm24 topn p2t sump vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CMFB sense capacitors, 1 unit a side
-xc11 cmc outp cap_cmim w=12.9u l=12.9u
-xc12 cmc outn cap_cmim w=12.9u l=12.9u
+xc15 cmc outp cap_cmim w=12.9u l=12.9u
+xc16 cmc outn cap_cmim w=12.9u l=12.9u
 
 * CMFB switched capacitors, 1 unit a side
 * Charged to vcm - vbn in p1 and placed across the sense capacitors in p2.
-xc13 cmtp cmbp cap_cmim w=12.9u l=12.9u
-xc14 cmtn cmbn cap_cmim w=12.9u l=12.9u
+xc17 cmtp cmbp cap_cmim w=12.9u l=12.9u
+xc18 cmtn cmbn cap_cmim w=12.9u l=12.9u
 xm25 cmbp p1t vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm26 cmbp p1t_b vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm27 cmbn p1t vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -74,16 +81,18 @@ xm35 cmtp p2t cmc vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xm36 cmtn p2t cmc vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wiring and bottom-plate parasitics
-cw_sump sump vss 5f
-cw_sumn sumn vss 5f
+* The two added Cf2 units a side put their bottom plates (5 fF each, as on
+* csbp) on each output and their top plates and wiring on each summing node.
+cw_sump sump vss 10f
+cw_sumn sumn vss 10f
 cw_topp topp vss 5f
 cw_topn topn vss 5f
 cw_csbp csbp vss 10f
 cw_csbn csbn vss 10f
 cw_crbp crbp vss 5f
 cw_crbn crbn vss 5f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
+cw_outp outp vss 30f
+cw_outn outn vss 30f
 cw_otap otap vss 5f
 cw_otan otan vss 5f
 cw_cmc cmc vss 10f
