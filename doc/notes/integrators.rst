@@ -123,7 +123,7 @@ capacitor (a side)       int1        int2
 =======================  ==========  ==========
 Cs                       8 units     2 units
 Cr                       8 units     1 unit
-Cf                       32 units    2 units
+Cf                       32 units    4 units
 CMFB sense (Cc)          2 units     1 unit
 CMFB switched            1 unit      1 unit
 =======================  ==========  ==========
@@ -154,6 +154,42 @@ Those steps were taken with the previous OTA. With the present one, a copy of
 the int1_cm_settle bench that also printed u1 at the end of every p2
 (ss_1v08_m40, commit d2e650b) gave steps of ±149.8 mV against the ideal
 ±150 mV (input at vcm, y alternating in pairs).
+
+int2 at half scale
+~~~~~~~~~~~~~~~~~~
+
+int2 keeps its state at half scale, as int1 does. In reference units the
+loop is u2[n+1] = u2[n] + (u1[n] - y[n])/2, and int1 holds u1 as 0.3 V
+differential a unit, half of the reference. With Cs2 = 2 units, Cr2 = 1 unit
+and Cf2 = 4 units, int2 adds Cs2/Cf2 = 1/2 of int1's output and 1/4 of the
+reference each cycle, so it holds u2 at half scale too. As an example, with int1's output at +0.1 V
+differential and y = +1, int2's output steps by 0.1/2 - 0.6/4 = -0.10 V
+differential, where the full-scale int2 stepped by -0.20 V.
+
+The comparator only looks at the sign of u2, so the bitstream and the noise
+transfer function are those of the full-scale loop. What moves is the
+voltage:
+
+==========================  =================  =================
+u2 a side                   Cf2 = 2 units      Cf2 = 4 units
+==========================  =================  =================
+-6 dBFS tone                ±0.31 V            ±0.155 V
+half-scale test bitstream   ±0.44 V            ±0.22 V
+==========================  =================  =================
+
+int2's OTA is the same cell as int1's, designed for ±0.32 V a side at
+1.08 V, so u2 now stays well inside its range at every corner. The price is that the
+comparator's offset counts twice as much against u2. An offset V still moves
+u2's mean by V/2 a side, but that is now twice as large a part of u2's range.
+With the worst 3 sigma of 16.8 mV (below) it is 8.4 mV a side next to a
+-6 dBFS peak of 155 mV.
+
+The two added Cf2 units a side also raise the estimated wire loads, from
+20 fF to 30 fF on each output (5 fF a bottom plate, as on csbp) and from
+5 fF to 10 fF on each summing node. The CMFB sense capacitors stay at one
+unit a side. The common-mode loop senses the outputs through them, its
+settling each cycle is set by their ratio to the switched capacitors, and
+Cf2 only adds load to it.
 
 Benches
 -------
@@ -240,7 +276,8 @@ from kaoda_bias in every bench. The three sign-off corners were run by
 ``signoff sim signoff/kaoda.toml int1_gain int1_loop int2_loop int1_cm_settle``
 and the crossings by ``signoff sim benches/crossings.toml int1_gain int1_loop
 int2_loop``, both at commit d2e650b. cmc - vbn is printed by int1_gain and is
-not a figure.
+not a figure. int2_loop's rows from those runs belong to the full-scale int2
+and have been replaced by the runs in "int2 at half scale" below.
 
 =============== ======================== ====== ============ ============
 bench           figure                   tt     ss_1v08_m40  ff_1v32_125
@@ -256,13 +293,6 @@ int1_loop       cm_unity_gain_mhz        5.0    4.9          4.4
 int1_loop       hold_phase_margin_deg    63.5   51.4         56.2
 int1_loop       hold_cm_phase_margin_deg 81.8   82.6         81.3
 int1_loop       hold_unity_gain_mhz      62.0   76.7         60.0
-int2_loop       phase_margin_deg         84.8   75.2         78.8
-int2_loop       cm_phase_margin_deg      75.3   77.9         75.8
-int2_loop       unity_gain_mhz           15.6   36.1         16.3
-int2_loop       cm_unity_gain_mhz        8.6    7.9          7.4
-int2_loop       hold_phase_margin_deg    58.7   59.3         55.7
-int2_loop       hold_cm_phase_margin_deg 79.8   78.8         81.0
-int2_loop       hold_unity_gain_mhz      40.4   40.4         40.4
 int1_cm_settle  cm_error_mv              3.5    3.9          4.2
 =============== ======================== ====== ============ ============
 
@@ -279,9 +309,6 @@ int1_gain       cmc - vbn in int1 (mV)   0.4         -0.4        3.4         2.3
 int1_loop       phase_margin_deg         105.2       93.9        90.4        95.6         96.4
 int1_loop       cm_phase_margin_deg      88.7        87.4        85.9        86.9         87.0
 int1_loop       hold_phase_margin_deg    64.5        57.7        59.1        60.3         66.3
-int2_loop       phase_margin_deg         90.2        81.3        80.4        83.7         85.6
-int2_loop       cm_phase_margin_deg      76.3        76.2        74.9        75.3         75.4
-int2_loop       hold_phase_margin_deg    59.5        56.0        56.8        57.3         59.8
 =============== ======================== =========== =========== =========== ============ ============
 
 Every locked row holds at the three corners: ota1_dc_gain by 3.4 dB at
@@ -301,9 +328,8 @@ at every crossing, so ota1_dc_gain would hold there too.
 
 The hold-phase margins are lower than the p2 ones because int1's loop crosses
 unity at 60 to 77 MHz with p1 held. The lowest is int1 at ss_1v08_m40
-(51.4 degrees, against 56.1 with the previous OTA). int2's lowest rose from
-51.6 to 55.7 degrees at ff_1v32_125, because its wider input pair loads the
-small Cf2. No locked row reads them.
+(51.4 degrees, against 56.1 with the previous OTA). No locked row reads
+them.
 
 CPU time at tt, as user time of one signoff sim run of each bench: int1_gain
 3.0 s, int1_loop 7.7 s, int2_loop 7.3 s and int1_cm_settle 88 s.
@@ -312,6 +338,118 @@ The high unity-gain frequencies at ss_1v08_m40 are real. The mid-rail gates
 between the bottom plates and vcm are slow there, so above about 1 MHz the
 sampling capacitors no longer load the summing node and the feedback factor
 rises. The loop gain flattens over a decade or so before it crosses.
+
+int2 at half scale
+~~~~~~~~~~~~~~~~~~
+
+These runs compare the cell of commit 81296cf (Cf2 = 4 units) with that of
+commit 3ef8c13 (Cf2 = 2 units). The sign-off corners come from ``signoff sim
+signoff/kaoda.toml int2_loop --corner tt,ss_1v08_m40,ff_1v32_125 -j 2``,
+which simulates int1's extraction and the schematic of every other block, and
+the crossings from ``signoff sim benches/crossings.toml int2_loop -j 2``, all
+schematic. Each cell gives the figure with Cf2 = 2 units, then with 4 units.
+
+=============== ============== ============== ============== ============== ==============
+corner          phase_margin   cm_phase       unity_gain     hold_phase     hold_unity
+                _deg           _margin_deg    _mhz           _margin_deg    _gain_mhz
+=============== ============== ============== ============== ============== ==============
+tt              84.8 / 81.9    75.4 / 78.5    15.5 / 19.8    60.2 / 55.8    38.2 / 43.4
+ss_1v08_m40     75.5 / 68.7    77.9 / 82.1    35.7 / 41.0    60.6 / 56.6    38.4 / 43.4
+ff_1v32_125     78.9 / 75.0    75.9 / 78.9    16.2 / 20.6    57.5 / 52.5    38.0 / 43.5
+ss_1v08_125     90.2 / 87.8    76.4 / 79.7    10.0 / 12.9    60.8 / 56.8    26.1 / 29.3
+ff_1v08_125     81.3 / 77.7    76.3 / 79.3    15.1 / 19.3    57.8 / 52.8    35.5 / 40.5
+ff_1v32_m40     80.5 / 76.8    75.0 / 77.9    23.6 / 30.2    58.6 / 53.6    53.6 / 61.8
+tt_passives_bcs 83.8 / 80.4    75.4 / 78.5    18.4 / 23.6    59.0 / 54.2    42.7 / 48.9
+tt_passives_wcs 85.7 / 83.1    75.5 / 78.6    13.3 / 16.9    61.2 / 57.1    34.5 / 38.9
+=============== ============== ============== ============== ============== ==============
+
+The feedback factor in p2 rises from about 2/5 to 4/7, so the loop crosses
+unity 15 to 29% higher and loses 2.4 to 6.8 degrees. The lowest phase margin
+is 68.7 degrees at ss_1v08_m40, 8.7 degrees above the ota2_phase_margin row,
+and the common-mode margin rose to 77.9 degrees or more against the 45
+degrees of int2_cm_phase_margin, because the heavier output load slows the
+common-mode loop (cm_unity_gain_mhz 5.0 to 9.8, from 5.8 to 11.4). No
+compensation was changed. With p1 held, int2's OTA sees Cf2 against its own
+input capacitance alone, so doubling Cf2 raises that loop's crossing to 29
+to 62 MHz and takes its margin down to 52.5 degrees at ff_1v32_125. No
+locked row reads the hold-phase margins, and in p1 int2 only holds its
+output for the comparator.
+
+The benches that carry int2 as a load still hold, and none of them names
+Cf2 or u2's swing. ``signoff sim signoff/kaoda.toml int1_gain int1_loop
+int1_cm_settle`` at the three corners gave the same int1_gain and int1_loop
+figures at commits 3ef8c13 and 81296cf within 0.001 dB and 0.001 degrees,
+and cm_error_mv of 4.84, 5.29 and 5.25 mV at tt, ss_1v08_m40 and
+ff_1v32_125, within 7 uV of the earlier cell. int1 drives Cs2, which did not
+change.
+
+int2's incremental gain against its output comes from a scratch copy of the
+int1_gain fixture with a second target on int2's servo (as kaoda/params.py
+builds it), swept from -0.64 to +0.64 V differential in 20 mV steps with p1
+held. The gain is the central difference at each level, the worse of the two
+signs, in dB (schematic, commit 81296cf). The output common mode stayed within
+41 uV of vcm over the sweep at both hot 1.08 V crossings.
+
+=============== ======== ============== ============== ==============
+corner          zero     0.15 V a side  0.22 V a side  0.30 V a side
+=============== ======== ============== ============== ==============
+tt              60.6     60.3           60.1           59.6
+ss_1v08_m40     62.6     62.3           62.1           61.8
+ff_1v32_125     58.6     58.3           58.0           57.2
+ss_1v08_125     55.9     55.7           54.2           44.4
+ff_1v08_125     56.9     56.5           54.1           42.4
+ff_1v32_m40     64.1     63.9           63.6           63.2
+tt_passives_bcs 60.5     60.3           60.0           59.5
+tt_passives_wcs 60.6     60.3           60.1           59.7
+=============== ======== ============== ============== ==============
+
+At the -6 dBFS peak int2 now has 56.5 dB at ff_1v08_125 and 55.7 dB at
+ss_1v08_125, against the 42.4 and 44.4 dB that the full-scale int2 had at
+its own peak of 0.30 V a side. The test-mode peak of 0.22 V a side keeps
+54 dB or more at every corner.
+
+The comparator did not change. Its offset comes from benches/comp_offset.sp
+with 20 mismatch samples, run through a scratch configuration (not kept)
+that holds the comp_offset row (3 sigma about the mean within ±20 mV) at the
+three corners.
+The trim bench, which prints the same search as comp_offset_mv at 10
+halvings, gave -14.26 to 14.80 mV at tt (``signoff sim signoff/kaoda.toml
+trim --corner tt --samples 20 -j 2``, commit 81296cf). In mV, schematic:
+
+=============  =====  =====  ==============  ==============
+corner         mean   sigma  mean - 3 sigma  mean + 3 sigma
+=============  =====  =====  ==============  ==============
+tt             0.27   4.84   -14.24          14.78
+ss_1v08_m40    0.45   4.57   -13.25          14.15
+ff_1v32_125    -0.60  5.40   -16.80          15.60
+=============  =====  =====  ==============  ==============
+
+These are the figures of doc/notes/comp_clkgen.rst. Against u2 at half scale
+the worst 3 sigma (16.8 mV differential) is 5.6% of u2's full scale, where it
+was 2.8%, and it moves u2 by 8.4 mV a side next to 0.155 V at -6 dBFS.
+
+benches/comp.sp at the three corners (``signoff sim signoff/kaoda.toml comp``,
+commit 81296cf) gave resolve_ns 0.96 at tt, 1.81 at ss_1v08_m40 and 0.60 at
+ff_1v32_125 for ±1 mV differential. Because u2 is halved, 1 mV at the
+comparator is now the loop state that 2 mV was, so we also ran the bench at
+ss_1v08_m40 with ``--at small=0.25m,0.1m`` (0.5 mV and 0.2 mV differential).
+Those resolved in 1.91 and 2.06 ns, far inside the evaluation. The bench's
+±0.35 V presets were kept. They are larger than u2 can now reach in normal
+operation, which makes them the harder case for the latch's memory, and u2
+can still reach the OTA's limit in an overload.
+
+The whole modulator still converts. ``signoff sim signoff/kaoda.toml mean400
+--corner tt --at stimulus=plus -j 1`` (commit 81296cf, drawn int1, other
+blocks schematic) read a mean of 0.25 and error_pct 0 for +0.15 V, with 396
+decisions checked, no wrong decision, no stall and no rejected segment, at
+249.7 time points and 1.14 s of CPU a cycle. With the full-scale int2 the
+same run read 0.25 with 397 decisions checked (the table in
+doc/notes/modulator.rst). The decision check skips decisions whose u2 is
+within 5 mV of zero, and with u2 halved more decisions fall inside that band,
+which is the likely reason for one fewer. model_mean read 0.245 and
+model_gap_pct 0.5, but the model still used the capacitor table of the
+full-scale int2 (kaoda/model.py CAPACITORS) in that run, so its side of the
+comparison does not yet describe this cell.
 
 Design failures
 ---------------
@@ -358,3 +496,16 @@ only leakage would start them. The gate moved to the top of the ibias stack
 3 um NMOS cascodes gave 59.3 dB at ff_1v32_125 but took int1's hold-phase
 margin to 32 degrees at ss_1v08_m40 (trial on a copy of commit d2e650b), so
 the cascodes stay at 2 um.
+
+Not yet done
+------------
+
+- The model still carries the full-scale int2 (kaoda/model.py CAPACITORS,
+  its ideal int2 coefficients and kaoda/params.py UNITS), so the sndr bench,
+  the trim rows and mean400's model side have not been run against this
+  cell with the model following it.
+- The cascode_bias fault reaches int2's OTA alone. int2's leakage is about
+  (Cs2 + Cr2)/(A Cf2) for an OTA gain A, so doubling Cf2 halves it, and the
+  fault's hold on the sndr row must be run again once the model follows.
+- mean400 ran at tt with +0.15 V only. The other corners and stimuli, and
+  int2_loop and the gain sweep with mismatch, were not run for this change.
