@@ -22,11 +22,12 @@ x and y normalized to the 0.6 V reference,
    y[n]    = sgn(u2[n])
 
 int1 keeps u1 at half scale, so it holds 0.3·u1 volts differential
-(Cs1/Cf1 = Cr1/Cf1 = 1/4), and int2 reads it with a gain of 1
-(Cs2/Cf2 = 1, Cr2/Cf2 = 1/2) and holds 0.6·u2 volts. The bitstream and the
-noise transfer function are those of the half-gain loop, and int1 swings
-±0.20 V a side at -6 dBFS and ±0.30 V in the test mode, where a folded
-cascode at 1.08 V still has gain. For example, with +0.15 V at the input and
+(Cs1/Cf1 = Cr1/Cf1 = 1/4). int2 keeps u2 at half scale too, reading int1 with
+a gain of 1/2 (Cs2/Cf2 = 1/2, Cr2/Cf2 = 1/4) and holding 0.3·u2 volts. The
+bitstream and the noise transfer function are those of the half-gain loop,
+because the comparator sees only the sign of u2. int1 swings ±0.20 V a side
+at -6 dBFS and ±0.30 V in the test mode, and int2 about ±0.15 V a side at
+-6 dBFS, where a folded cascode at 1.08 V still has most of its gain. For example, with +0.15 V at the input and
 y = 1, u1 moves by (0.15 - 0.6)/4 = -0.1125 V in one cycle.
 
 Blocks
@@ -38,7 +39,7 @@ cell          contents                                                        no
 kaoda_ota     folded cascode, PMOS input pair, NMOS sinks on the CM control   doc/notes/integrators.rst
 kaoda_int1    OTA, SC CMFB, Cs1 = Cr1 = 2 pF, Cf1 = 8 pF a side, input,       doc/notes/integrators.rst
               DfDT test and DAC transmission gates, NMOS top-plate switches
-kaoda_int2    OTA, SC CMFB, Cs2 = 0.5 pF, Cr2 = 0.25 pF, Cf2 = 0.5 pF a side  doc/notes/integrators.rst
+kaoda_int2    OTA, SC CMFB, Cs2 = 0.5 pF, Cr2 = 0.25 pF, Cf2 = 1 pF a side    doc/notes/integrators.rst
 kaoda_comp    StrongARM latch and NAND SR latch                               doc/notes/comp_clkgen.rst
 kaoda_bias    beta multiplier on rsil with start-up, OTA currents, vcmi,      doc/notes/bias.rst
               ready

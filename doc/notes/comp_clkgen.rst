@@ -8,14 +8,14 @@ kaoda_comp is a StrongARM latch with an NMOS input pair, followed by a NAND set-
 
 Each latch node drives one minimum inverter, and a second inverter then drives the NAND latch. We added these buffers because the NAND inputs load the two latch nodes differently depending on the stored state (one NAND has its series NMOS on, the other off). Without them the comparator repeated its previous decision for a 1 mV input.
 
-The input pair is 4u/0.2u. Its gates sit at vcm, 0.54 V at ss, 1.08 V, -40 C, which is close to threshold, but the pair only has to discharge a few fF and the regeneration is fast. The latch burns no static current once it has decided, so the supply current is only the switched charge and leakage.
+The input pair is 8u/0.5u (see the comparator offset below). Its gates sit at vcm, 0.54 V at ss, 1.08 V, -40 C, which is close to threshold, but the pair only has to discharge a few fF and the regeneration is fast. The latch burns no static current once it has decided, so the supply current is only the switched charge and leakage.
 
 Offset
 ~~~~~~
 
-Each device of the input pair has 0.8 um2 of gate, so the kit's A_VT of 3.9 mV um alone gives 4.4 mV of threshold spread on each side, and the latch devices add to it. With the kit's mismatch drawn, the input offset has a sigma of 7.9 to 8.4 mV at the three corners.
+Each device of the input pair has 4 um2 of gate, so the kit's A_VT of 3.9 mV um alone gives 2.0 mV of threshold spread on each side, and the latch devices add to it. With the kit's mismatch drawn, the input offset has a sigma of 4.57 to 5.40 mV at the three corners (the table under the comparator offset failure below). The first pair, 4u/0.2u with 0.8 um2 a device, gave 7.9 to 8.4 mV.
 
-In the loop the offset costs little. Referred to the modulator input it is divided by the DC gain of both integrators ahead of the comparator, each set by its OTA's DC gain, and the calibration trims what is left along with the rest of the offset. What it does cost is int2's swing. int2 holds 0.6·u2 volts differential, and in the loop's difference equations (see doc/design.rst) a -6 dBFS sine takes u2 to 1.0, so int2 already swings 0.30 V a side against the 0.32 V a side that the OTA is designed for at 1.08 V (doc/notes/integrators.rst). An offset of V moves int2's output by V/2 a side. The comp_offset row therefore asks that 3 sigma about the mean stay within 20 mV, which keeps 10 mV a side in hand. The next model will take offset_mv of each sample as its comparator offset.
+In the loop the offset costs little. Referred to the modulator input it is divided by the DC gain of both integrators ahead of the comparator, each set by its OTA's DC gain, and the calibration trims what is left along with the rest of the offset. What it does cost is int2's swing. int2 holds 0.3·u2 volts differential, and in the loop's difference equations (see doc/design.rst) a -6 dBFS sine takes u2 to 1.0, so int2 swings about 0.15 V a side, against the 0.32 V a side that the OTA is designed for at 1.08 V (doc/notes/integrators.rst). An offset of V moves int2's output by V/2 a side, which is now twice as large a share of u2 as before int2 went to half scale. The comp_offset row asks that 3 sigma about the mean stay within 20 mV, so int2 moves by at most 10 mV a side. The next model will take offset_mv of each sample as its comparator offset.
 
 Clock generator
 ---------------

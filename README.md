@@ -19,7 +19,7 @@ The whole modulator is hand-written SPICE on sg13_lv devices, cap_cmim and rsil,
                  +--- kaoda_bias ---+--> ready
 ```
 
-The loop is the half-gain, full-scale-feedback loop of Boser and Wooley. int1 keeps its state at half scale (Cs1 = Cr1 = 2 pF, Cf1 = 8 pF a side) and int2 reads it with a gain of 1 (Cs2 = Cf2 = 0.5 pF, Cr2 = 0.25 pF), so int1 swings ±0.20 V a side at -6 dBFS and ±0.30 V in the test mode. doc/design.rst describes the blocks, ports, levels and timing.
+The loop is the half-gain, full-scale-feedback loop of Boser and Wooley. int1 keeps its state at half scale (Cs1 = Cr1 = 2 pF, Cf1 = 8 pF a side), and so does int2, which reads int1 with a gain of 1/2 (Cs2 = 0.5 pF, Cr2 = 0.25 pF, Cf2 = 1 pF a side). int1 swings ±0.20 V a side at -6 dBFS and ±0.30 V in the test mode, and int2 about ±0.15 V a side at -6 dBFS. doc/design.rst describes the blocks, ports, levels and timing.
 
 ## Results
 
