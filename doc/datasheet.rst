@@ -80,10 +80,12 @@ cal_start           in      a rising edge runs calibration again
 test, tdata         out     to kaoda_mod
 offset_word[14:0]   out     signed, N0 - 8192, one count is 1/8192 of full scale
 gain_word[15:0]     out     Np - Nn, 8192 is unity gain
-cal_done            out     the words are valid
-cal_error           out     the gain word was outside 4096 to 16383, so the gain is not corrected
+cal_done            out     the last run has ended; its words are in use unless cal_error is high
+cal_error           out     the last run was rejected (offset_word outside ±1024 or gain_word
+                            outside 4096 to 16383); the reset words are held and no output is valid
 dout[23:0]          out     signed corrected output, ±2^21 is ±0.6 V, saturates at the ends
-dout_valid          out     one cycle in 128, once calibration is done and flushed
+dout_valid          out     one cycle in 128, once calibration is done and flushed; never after a
+                            rejected run
 ==================  ======  ==========================================================
 
 Operating conditions
@@ -124,6 +126,13 @@ cal_done to the first valid output        392 to 519            0.38 to 0.51 ms
 The corrected output is dout = sat24((dec - 256·offset_word)·8192/gain_word),
 where dec is the sinc3 output, ±2^21 for ±0.6 V. Calibration runs again
 whenever ready falls and on each rising edge of cal_start.
+
+A run is accepted only when the offset word lies within ±1024 counts (75 mV
+at the input) and the gain word within 4096 to 16383. A loop whose y is stuck
+at 0 or at 1, for example, gives gain_word 0 and offset_word ±8192. Such a
+run is rejected: cal_error rises, the words return to their reset values
+(0 and 8192), and dout_valid stays low until a later run passes, so a dead
+loop never reads as a valid 0 V.
 
 Electrical characteristics
 --------------------------

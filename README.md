@@ -67,16 +67,16 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 
 | command | what it does |
 | --- | --- |
-| `make test` | the test command: builds (elaborates every cell with the kit's models and draws int1), runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the test command: builds (elaborates every cell with the kit's models, draws and extracts int1, builds the model and the trim testbench), runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make model` | builds the real-number model in its Verilator testbench (build/model), which `python3 -m kaoda.model` runs |
 | `make trim` | builds the trim testbench, kaoda_digital around the model in one Verilator binary (build/trim), which the trim bench runs for each mismatch sample |
 | `make logic` | the calibration logic's bench around the model (Verilator), its reset test (Icarus) and its synthesis check (Yosys); doc/notes/logic.rst |
 | `make flow` | the calibration logic from RTL to a routed layout on the stock ihp-sg13g2 OpenROAD flow in build/flow, timed at the kit's slow and fast corners (bench flow); doc/notes/flow.rst |
 | `make flow_plot` | draws the routed layout of `make flow` into doc/plots/flow_layout.png |
-| `make tt` | the main job at the typical corner: the whole modulator on transistors converting +0.15 V, -0.15 V and the half-scale test bitstream for 400 counted cycles (bench mean400) |
+| `make tt` | the main job at the typical corner, after building what it needs: the whole modulator on transistors converting +0.15 V, -0.15 V and the half-scale test bitstream for 400 counted cycles (bench mean400) |
 | `make layout` | draws int1 into build/gds/kaoda_int1.gds and writes the schematics that LVS compares with it |
 | `make tolerance` | once: the whole-modulator rows and the trim bench (four samples) at tt again with tighter tolerances |
-| `make crossings` | once: each block's shortest bench at the crossings beyond the sign-off corners, tabled in doc/crossings.rst |
+| `make crossings` | once: each block's shortest bench, the comparator's among them, at the crossings beyond the sign-off corners, tabled in doc/crossings.rst; the rows that CI holds there are in `signoff/kaoda_crossings.toml` |
 | `make plots` | the datasheet plots in doc/plots: the waveform and int1 loop from runs at tt, and the model's spectrum, SNDR against amplitude and the trim residuals from the last `make signoff` (or `RUNS=`, another clone's build/signoff) |
 
 `.ci/run` installs what CI needs and runs `make test` with an empty HOME. At commit aefc1b9 it took 25.0 minutes on this machine's 8 cores with nothing else running, and 9,243 s of CPU (154 CPU minutes, just over the 150 aimed at). The nine mean400 runs took 4,361 s of ngspice CPU (1.12 to 1.17 s a cycle, and 1.37 s in the run that repeated three segments), against 1.56 to 1.64 s a cycle before the step limiter (doc/notes/modulator.rst), and the model comparison adds about 36 s to each (timed by hand at tt). The 60 trim samples took 2,462 s of ngspice CPU, the flow 632 s and the three sndr runs 109 s. At commit 2102bb1 the same run gave the same figures in 26.2 minutes and 9,654 s of CPU (161 CPU minutes).
@@ -88,10 +88,10 @@ The project needs these tools on the machine, where the `chip` image puts them: 
 | cells | one SPICE subcircuit a block, and the modulator top `kaoda_mod` |
 | layout | the klayout.db script that draws kaoda_int1 |
 | benches | ngspice decks, the fixtures that the whole-modulator and int1 command benches share, and the crossings configuration |
-| kaoda | the Python package: bitstream measurements, SNDR, the whole-modulator and int1 command benches, the OTA saturation check, the finger merge of the extracted int1, the model's wrapper, its parameters from the block runs with the sndr bench (kaoda/params.py), the trim bench (kaoda/trim.py), the logic benches' runner and the flow's driver (kaoda/flow.py) |
+| kaoda | the Python package: the ngspice runner (kaoda/runner.py) and the bench clock (kaoda/fixture.py) at the bottom, bitstream measurements, SNDR, the whole-modulator and int1 command benches, the OTA saturation check, the finger merge of the extracted int1, the model's wrapper, its parameters from the block runs with the sndr bench (kaoda/params.py), the trim bench (kaoda/trim.py), the logic benches' runner and the flow's driver (kaoda/flow.py) |
 | model, tb | the real-number model of the modulator and its Verilator testbench (doc/notes/model.rst), the logic's benches and the trim testbench |
 | rtl | the calibration logic, sinc3 decimator and correction in SystemVerilog (doc/notes/logic.rst) |
 | flow | the OpenROAD flow's configuration, constraints and timing script for kaoda_digital (doc/notes/flow.rst) |
 | tests | Python tests, and in tests/faults the planted faults |
-| signoff | the sign-off configurations, the locked limits and the pending list |
+| signoff | the sign-off configurations (kaoda.toml with the locked rows, kaoda_int1.toml for the drawn int1, kaoda_crossings.toml with the project's rows at the crossings), the locked limits and the pending list |
 | doc | datasheet, design description, design review, crossings table, block notes and plots |
