@@ -104,14 +104,10 @@ flow_plot:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the long whole-modulator runs
-# of kaoda.toml leave cores idle at the end; each log is printed once all end.
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
-		signoff run $$config -j $$(nproc) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
-		status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-		for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config -j $$(nproc) || status=1; done; exit $$status
 
 test: build pytest signoff
 

@@ -137,59 +137,79 @@ loop never reads as a valid 0 V.
 Electrical characteristics
 --------------------------
 
-Every figure comes from CI's ``signoff run`` at commit aefc1b9. The source
+Every figure comes from CI's ``signoff run`` at commit e63ba62. The source
 column says what was simulated: "extracted" means int1 from its drawn layout
 with the other blocks as schematics with estimated wire loads, "schematic"
-means a bench of blocks that are not drawn, and "model" means the real-number model with its
-parameters taken from those block runs at the same corner (and, for the trim
-rows, the same mismatch sample).
+means a bench of blocks that are not drawn, and "model" means the real-number
+model with its parameters taken from those block runs at the same corner
+(and, for the trim rows, the same mismatch sample).
 
 =================================  ===============  =========  ===========  ===========  ==========
 characteristic                     condition        tt         ss_1v08_m40  ff_1v32_125  source
 =================================  ===============  =========  ===========  ===========  ==========
-SNDR, min 76 dB                    -6 dBFS, 2 kHz,  77.31 dB   77.81 dB     76.15 dB     model
-                                   4 kHz band
-offset after trim, max 0.5 mV      20 samples,      0.222 mV   0.210 mV     0.239 mV     model
+SNDR, min 76 dB                    -6 dBFS, 2 kHz,  77.15 dB   77.67 dB     76.01 dB     model
+                                   4 kHz band,
+                                   lowest of 5
+                                   seeds
+offset after trim, max 0.5 mV      20 samples,      0.127 mV   0.134 mV     0.118 mV     model
                                    largest
-gain error after trim, max 0.2%    20 samples,      0.051%     0.042%       0.040%       model
+gain error after trim, max 0.2%    20 samples,      0.025%     0.021%       0.019%       model
                                    largest
-offset before trim                 mean ± 3 sigma   -2.09 to   -2.16 to     -2.21 to     model
-                                                    1.59 mV    1.75 mV      1.64 mV
+offset before trim                 mean ± 3 sigma   -3.25 to   -3.17 to     -3.32 to     model
+                                                    2.96 mV    2.83 mV      3.18 mV
 bitstream mean error, max 2%       ±0.15 V and the  0%         0.5%         0.5%         extracted
                                    test bitstream,
                                    400 cycles,
                                    worst
 model against transistors,         same cases,      0.5%       0.5%         0.5%         model and
 max 1.5%                           worst                                                 extracted
-sine amplitude error, max 1%       -6 dBFS, 4 kHz   0.052%                               extracted
-supply current, max 380 uA         converting       187.9 uA                             extracted
+sine amplitude error, max 1%       -6 dBFS, 4 kHz   0.0082%                              extracted
+supply current, max 380 uA         converting       187.2 uA                             extracted
+                                   +0.15 V
+overload recovery                  1.5 times full   54         48           65           extracted
+                                   scale for 40                                          (model 46,
+                                   cycles, then                                          45 and 47)
                                    +0.15 V
 int1 OTA DC gain, min 55 dB        loaded by int2   59.9 dB    61.4 dB      58.4 dB      extracted
-int1 phase margin, min 60 deg      integrating      91.7 deg   74.7 deg     84.2 deg     extracted
+int1 phase margin, min 60 deg      integrating      91.5 deg   74.7 deg     84.3 deg     extracted
                                    phase
-int2 phase margin, min 60 deg      integrating      84.8 deg   75.5 deg     78.9 deg     schematic
+int2 phase margin, min 60 deg      integrating      81.8 deg   68.7 deg     75.0 deg     schematic
                                    phase
-bias start-up after the ramp,      1 us and 1 ms    1.06 us    1.59 us      0 us         schematic
+bias start-up after the ramp,      1 us and 1 ms    1.36 us    1.83 us      0.44 us      schematic
 max 20 us                          ramps, worst
 comparator offset                  mean ± 3 sigma   -14.3 to   -13.3 to     -16.8 to     schematic
                                                     14.8 mV    14.1 mV      15.6 mV
 =================================  ===============  =========  ===========  ===========  ==========
 
 The bitstream mean is read in steps of one bit in 400, 0.5% of full scale.
-The SNDR holds at every corner, but the 80 dB aimed at is missed: the flicker
-noise of int1's OTA, an estimate from ``.noise`` because ngspice has no
-periodic noise analysis, sets the floor (doc/notes/model.rst). The trim
-measures the test mode and corrects normal mode, so what it leaves is mostly
-the gap between the two modes (-0.08 to -0.17 mV of offset and +0.023 to
-+0.030% of gain, from the drawn test switches), plus the counting error of
-one part in 8192 and noise.
+The overload recovery is counted in cycles from the return to +0.15 V until
+the mean of y over the last 32 cycles is back within one bit of 0.25 for good.
+The project holds it to two windows, 64 cycles, which ff_1v32_125 misses by
+one cycle (signoff/pending).
+
+The SNDR holds at every corner, with 0.01 dB to spare at ff_1v32_125, but it
+misses 76 dB at the crossing ss, 1.08 V, 125 °C (75.90 dB), and the 80 dB
+aimed at is missed too. The flicker noise of int1's OTA, an estimate from
+``.noise`` because ngspice has no periodic noise analysis, sets the floor
+(doc/notes/model.rst). The trim measures the test mode and corrects normal
+mode. The two modes differ by less than 0.06 mV of offset and 0.003% of gain,
+so what the trim leaves is mostly the counting error of one part in 8192
+(73 uV) and noise.
+
+At the crossings that the supply, temperature and process ranges allow
+beyond the three corners (ss at 1.08 V and 125 °C, ff at 1.08 V and 125 °C, ff
+at 1.32 V and -40 °C, and typical transistors with both extremes of the
+passives), every block row of signoff/kaoda_crossings.toml holds, the trim
+leaves at most 0.083 mV and 0.026% over 4 samples, and the SNDR is 75.90 to
+78.43 dB.
 
 The calibration logic has no corner of its own in these rows. Its bench
-around the model finds no failure and words within 1.92 counts of the
+around the model finds no failure and words within 2.20 counts of the
 injected values, its reset test in Icarus sees no unknown output, and the
 routed block meets timing at the kit's slow and fast corners with a 5%
-derate (setup slack 390.76 ns, hold slack 0.104 ns) with no routing
-violation, on 79,387 um² of cells in a 539 um square die.
+derate (setup slack 390.80 ns, hold slack 0.109 ns) with no routing,
+antenna or limit violation, on 86,514 um² of cells in a 567 um square die
+(doc/notes/flow.rst).
 
 Curves
 ------
@@ -225,4 +245,4 @@ Curves
 
 ``make plots`` writes these files. The spectrum, SNDR and residual plots
 read the sndr and trim runs of a ``signoff run``; the plots above used CI's
-run at commit aefc1b9.
+run at commit e63ba62.

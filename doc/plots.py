@@ -81,9 +81,9 @@ def loop_gain(out):
 
 
 def parameters(corner):
-    """The model parameters that the sndr bench took from the block runs at `corner`."""
+    """The model parameters, seed 1, that the sndr bench took from the block runs at `corner`."""
     values = {}
-    for line in newest(f"*/spec/sndr/{corner}/model_parameters.txt").read_text().splitlines():
+    for line in newest(f"*/spec/sndr/{corner}/model_parameters_seed1.txt").read_text().splitlines():
         name, value = line.split()
         values[name] = float(value)
     return values
@@ -139,7 +139,8 @@ def sndr_amplitude(out):
 
 def residuals(out):
     rows = {"offset_residual": {}, "gain_residual": {}}
-    with open(newest("*/spec/values.csv", "offset_residual,")) as text:
+    # kaoda.toml's trim rows, at the three corners with 20 samples
+    with open(newest("kaoda/spec/values.csv", "offset_residual,")) as text:
         for row in csv.DictReader(text):
             if row["row"] in rows and " sample " in row["where"]:
                 corner, _, sample = row["where"].split()

@@ -497,15 +497,15 @@ only leakage would start them. The gate moved to the top of the ibias stack
 margin to 32 degrees at ss_1v08_m40 (trial on a copy of commit d2e650b), so
 the cascodes stay at 2 um.
 
-Not yet done
-------------
+With the model following
+------------------------
 
-- The model still carries the full-scale int2 (kaoda/model.py CAPACITORS,
-  its ideal int2 coefficients and kaoda/params.py UNITS), so the sndr bench,
-  the trim rows and mean400's model side have not been run against this
-  cell with the model following it.
-- The cascode_bias fault reaches int2's OTA alone. int2's leakage is about
-  (Cs2 + Cr2)/(A Cf2) for an OTA gain A, so doubling Cf2 halves it, and the
-  fault's hold on the sndr row must be run again once the model follows.
-- mean400 ran at tt with +0.15 V only. The other corners and stimuli, and
-  int2_loop and the gain sweep with mismatch, were not run for this change.
+The model now carries int2 at half scale (Cf2 = 1 pF in kaoda/model.py, ideal
+coefficients of 1/2 and 1/4), and CI's run at commit e63ba62 ran every
+whole-modulator row, the sndr and trim rows and the faults against this cell
+(README, Results). The cascode_bias fault, which reaches int2's OTA alone, still
+fails the sndr row at all three corners: a copy of the project at commit
+0fa989c with the patch applied read 74.46 to 75.68 dB (``signoff sim
+signoff/kaoda.toml sndr`` at the three corners, lowest of five seeds), where
+the full-scale int2 read 71.5 to 74.5 dB. int2_loop and the gain sweep were
+not run with mismatch for this change.

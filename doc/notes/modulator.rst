@@ -77,7 +77,14 @@ ff_1v32_125    47               47                   1.296 V     208            
 
 A window of 32 cycles is most of that figure. The project's row
 overload_recovery holds it to at most 64 cycles, two windows, at the three
-corners. CI's figures with int2 at half scale are in the README.
+corners. With int2 at half scale, CI's run at commit e63ba62 read 54, 48 and
+65 cycles at tt, ss_1v08_m40 and ff_1v32_125 (201 to 205 decisions checked,
+one decision discarded and its segment run again at ss_1v08_m40, no stall),
+while the model read 46, 45 and 47. At half scale int2 winds twice as far in
+loop units before its OTA stops, and the transistors now come back 3 to 18
+cycles later than the model, whose compression and clip come from DC sweeps
+and leave out what the OTAs and the CMFB do in a large transient. The row is
+missed at ff_1v32_125 by one cycle and stands in signoff/pending.
 
 Design failures
 ---------------
