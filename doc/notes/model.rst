@@ -413,6 +413,11 @@ Results at the corners
 These come from ``signoff sim signoff/kaoda.toml sndr --corner CORNER
 --samples 0`` at commit fe55278, with int1 extracted and the other blocks as
 schematics, and no mismatch drawn. The SNDR is from the model fed with them.
+That run predates int2 at half scale, the compression tables and the clip
+where the OTA stops (its clips are the 20 dB points of a ±0.8 V sweep), and
+it gives the SNDR of seed 1 alone. CI's figures at commit e63ba62, the lowest
+of five seeds, are in the README: 77.15, 77.67 and 76.01 dB at tt,
+ss_1v08_m40 and ff_1v32_125.
 
 =========================  ========  ===========  ===========
 figure                     tt        ss_1v08_m40  ff_1v32_125
