@@ -102,9 +102,9 @@ Integration
 -----------
 
 ready reports only that the bias core is near its current. In the bias_startup
-bench with a 1 ms supply ramp it rises 292, 227 and 290 us before the end of
-the ramp, at 0.85 V of the ramp at tt, 0.83 V at ss_1v08_m40 and 0.94 V at
-ff_1v32_125 (schematic, ``signoff run`` at commit 301816b), below the 1.08 V
+bench with a 1 ms supply ramp it rises 389, 323 and 431 us before the end of
+the ramp, at 0.73 V of the ramp at tt and ss_1v08_m40 and 0.75 V at
+ff_1v32_125 (schematic, ``signoff sim`` at commit 37a1793), below the 1.08 V
 minimum supply. The chip must therefore hold rst_n of the
 calibration logic until vdd, vddd and the reference are within range (the
 power-management chip's own power-good), and the logic will restart
